@@ -1,0 +1,7 @@
+* the stack held at vstart by the test fixture until the link starts, so the controller is biased
+vpre pre_src 0 {vstart}
+spre pre_src vout_pin pre_on 0 fixture_switch
+vpremid premid_src 0 {vstart/2}
+spremid premid_src vmid_pin pre_on 0 fixture_switch
+vpre_on pre_on 0 pwl(0 1 {tlink-20n} 1 {tlink-10n} 0)
+.model fixture_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12

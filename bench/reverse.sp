@@ -1,0 +1,20 @@
+reverse: first conductions after a 2 us skip forced by en
+.param vpk=2.3 iload=10e-3 vstart=3.3 regen=1 tlink=10u
+.include link.inc
+.include conditions.inc
+.include precharge.inc
+.include ../spice/skodoubler.spice
+
+xdut ac vmid vout vss en reg_en pgood skodoubler
+ven en_src 0 pwl(0 {vdd} {tlink+4u} {vdd} {tlink+4u+2n} 0 {tlink+6u} 0 {tlink+6u+2n} {vdd})
+ren en_src en 10k
+rload vout_pin 0 {3.3/iload}
+
+.tran 1n {tlink+8u} uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt i(lpk_ac) v(vout) v(xdut.gp) v(xdut.gn) v(xdut.vea_p) v(xdut.vea_n) v(xdut.lim_p) v(xdut.lim_n) v(en)
+.endc
+.end

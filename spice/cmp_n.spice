@@ -1,0 +1,82 @@
+.subckt cmp_n ac vss gn pw vea act pgood lim zc ibias vout
+* pmos bias
+xpb pb ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA into the pmos reference
+xpd pb pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sensing enable and input ties
+xen1 act pgood en_n vout vss gate_nand2
+xen2 en_n en vout vss gate_inv
+xen3 en_n en_pw vout pw gate_inv
+xin ac en_pw s0 pw sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6  $ series input switch, off level pw
+xtie s0 en_n vss pw sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ ties the input to vss while disabled
+
+* common-gate pair, ac against vss
+* the offset current drops across xrs1 only, so the trip point moves by ios*r and not by a log of the current ratio
+xrs1 s1 s0 vss sky130_fd_pr__res_high_po w=0.35 l=15  $ 15 kohm, up to 130 mV of offset
+xrs2 s2 vss vss sky130_fd_pr__res_high_po w=0.35 l=15  $ matches xrs1 under the bias current
+xm1 d1 cg s1 pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ short and narrow for a light d1, about 150 uS at 10 uA
+xm2 cg cg s2 pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl1 d1 pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA
+xl2 cg pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA
+
+* offset current, switched in once the switch is on
+xo1 o1 vea vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long, so the ea output range 0.3 to 2 V spans about 9 uA to 0
+xo2 s1 offen_n o1 vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* current limit against a switch replica
+xrep z gn ac pw sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.25 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 1/12000 of the switch, 15 uA trips near 180 mA
+xlz z pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA reference
+xm3 dl cgl z pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 cgl cgl vss pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl3 dl pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl4 cgl pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* decisions
+xr1 d1 req vout vss gate_inv wn=4 wp=1  $ trips low, so d1 swings less
+xr2 req req_n vout vss gate_inv
+xt1 dl trip vout vss gate_inv
+xt2 trip trip_n vout vss gate_inv
+xpg pgood pgood_n vout vss gate_inv
+
+* switch sensed on, and the delayed offset enable that blanks the turn-on
+xg1 gn gon_n vout vss gate_inv wn=1 wp=4
+xg2 gon_n offen vout vss gate_inv wn=0.5 wp=0.5
+xcd offen vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 130 fF for about 5 ns of blanking
+xg3 offen offen_n vout vss gate_inv
+
+* conduction latch, reset wins
+xs1 req en done_n s_n vout vss gate_nand3
+xs2 s_n set vout vss gate_inv
+xs3 req_n offen late vout vss gate_nand2
+xs4 late trip_n en rst vout vss gate_nand3
+xq1 rst qb q vout vss gate_nor2
+xq2 set q qb vout vss gate_nor2
+
+* one conduction per half-cycle, which for this side ends at the rising crossing
+xd0 offen_n q dset vout vss gate_nor2
+xd1 zc done_n done vout vss gate_nor2
+xd2 dset done done_n vout vss gate_nor2
+
+* current-limit flag, held to the end of the half-cycle
+xk1 zc limb lim vout vss gate_nor2
+xk2 trip lim limb vout vss gate_nor2
+
+* gate driver, pull-down level pw, released while pgood is low
+xup1 qb upb vout vss gate_inv wn=2 wp=4
+xup2 upb up_n vout vss gate_inv wn=20 wp=40
+xdn1 q pgood_n dnx vout vss gate_nor2
+xdn2 dnx dnxb vout vss gate_inv
+xdn3 dnxb dn vout pw gate_inv wn=20 wp=40
+xdrp gn up_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6  $ charges 3 pF in about 1 ns
+xdrn gn dn pw pw sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9  $ about 2 ns turn-off edge
+
+* well held at vss while switching, released in a skip or after a limit trip
+xw1 en limb wt_n vout vss gate_nand2
+xw2 wt_n wt_pw vout pw gate_inv
+xwtie pw wt_pw vss pw sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8  $ carries the turn-off charge of the gate from vss
+
+* wire estimates
+cwire_d1 d1 0 10f
+cwire_dn dn 0 50f
+cwire_up up_n 0 50f
+.ends

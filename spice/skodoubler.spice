@@ -1,0 +1,27 @@
+.subckt skodoubler ac vmid vout vss en reg_en pgood
+* bias, reference and supervision
+xbias vout ibias vss bias
+xref vout ibias vref ref_ok vss bandgap
+xsup vout pgood ov vss startup
+
+* skip loop
+xskip vout vref skip_req ibias vss skip_cmp
+xzcd ac vmid zc ibias vout vss zcd
+xlogic zc skip_req pgood ref_ok ov en reg_en act_p act_n vout vss logic
+
+* p-side active diode
+xswp ac vout gp nw pgood vss switch_p
+xcmpp ac vout gp nw vea_p act_p pgood lim_p zc ibias vss cmp_p
+xshp ac vout nw gp vea_p act_p lim_p pgood ibias vss sh_p
+
+* n-side active diode
+xswn ac vss gn pw vout pgood switch_n
+xcmpn ac vss gn pw vea_n act_n pgood lim_n zc ibias vout cmp_n
+xshn ac vss pw gn vea_n act_n lim_n pgood ibias vout sh_n
+
+* wire estimates
+cwire_ac ac 0 1p
+cwire_zc zc 0 100f
+cwire_ibias ibias 0 300f
+cwire_vref vref 0 100f
+.ends
