@@ -6,6 +6,7 @@ vramp vramp_src 0 pwl(0 0 {tramp} {vdd})
 rramp vramp_src vout 10
 cvref vref 0 100f
 
+.save v(vout) v(vref) v(ref_ok)
 .tran {tramp/2000} {tramp+20u} uic
 .control
 run

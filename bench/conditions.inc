@@ -6,4 +6,4 @@ rreg reg_src reg_en 10k
 * gate and well start off, as after a skip
 .ic v(xdut.gp)={vstart} v(xdut.nw)={vstart} v(xdut.gn)=0 v(xdut.pw)=0
 
-.option method=gear klu
+.option method=gear klu reltol=2e-3

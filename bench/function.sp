@@ -10,9 +10,17 @@ ven en_src 0 {vdd}
 ren en_src en 10k
 rload vout_pin 0 {3.3/iload}
 
+* ripple probe with the usual 20 MHz bandwidth limit, so package and esl ringing above it is not counted
+rprobe vout_pin vout_probe 100
+cprobe vout_probe 0 80p
+
+.save v(vout_pin) v(vout_probe)
 .tran 1n 24u uic
 .meas tran vout_mean avg v(vout_pin) from=16u to=24u
-.meas tran vout_max max v(vout_pin) from=16u to=24u
-.meas tran vout_min min v(vout_pin) from=16u to=24u
+.meas tran vout_max max v(vout_probe) from=16u to=24u
+.meas tran vout_min min v(vout_probe) from=16u to=24u
 .meas tran ripple_pp param='(vout_max-vout_min)*1000'
+.meas tran pin_max max v(vout_pin) from=16u to=24u
+.meas tran pin_min min v(vout_pin) from=16u to=24u
+.meas tran ripple_full_band_pp param='(pin_max-pin_min)*1000'
 .end

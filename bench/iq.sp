@@ -10,6 +10,7 @@ ren en_src en 10k
 vsupply vsupply_src 0 {vdd}
 rsupply vsupply_src vout_pin 10m
 
+.save i(vsupply)
 .tran 1n 22u uic
 .meas tran iq_ua avg par('-1e6*i(vsupply)') from=20u to=22u
 .end

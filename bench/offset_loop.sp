@@ -13,6 +13,7 @@ iload vout_pin 0 {iload}
 .ic v(pgood)={vstart} v(xdut.xsup.pgood_n)=0 v(xdut.xsup.schmitt_out)={vstart} v(xdut.xsup.detect)=0
 .ic v(xdut.vea_p)={pstart} v(xdut.vea_n)={nstart}
 
+.save i(lpk_ac) v(vout) v(xdut.gp) v(xdut.gn) v(xdut.lim_p) v(xdut.lim_n)
 .tran 1n 14.75u uic
 .control
 run

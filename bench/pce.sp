@@ -10,6 +10,7 @@ ven en_src 0 {vdd}
 ren en_src en 10k
 rload vout_pin 0 {3.3/iload}
 
+.save v(vout_pin) v(ac_pin) v(vmid_pin) i(vac_sense)
 .tran 1n 24u uic
 .meas tran p_load avg par('v(vout_pin)*v(vout_pin)*iload/3.3') from=16u to=24u
 .meas tran p_in avg par('(v(ac_pin)-v(vmid_pin))*i(vac_sense)') from=16u to=24u

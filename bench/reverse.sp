@@ -10,6 +10,7 @@ ven en_src 0 pwl(0 {vdd} {tlink+4u} {vdd} {tlink+4u+2n} 0 {tlink+6u} 0 {tlink+6u
 ren en_src en 10k
 rload vout_pin 0 {3.3/iload}
 
+.save i(lpk_ac) v(vout) v(xdut.gp) v(xdut.gn) v(xdut.vea_p) v(xdut.vea_n) v(xdut.lim_p) v(xdut.lim_n) v(en)
 .tran 1n {tlink+8u} uic
 .control
 run

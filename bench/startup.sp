@@ -9,6 +9,7 @@ ven en_src 0 {vdd}
 ren en_src en 10k
 rload vout_pin 0 {3.3/iload}
 
+.save v(vout_pin) v(pgood) v(xdut.ref_ok)
 .tran 1n 60u uic
 .control
 run

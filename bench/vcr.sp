@@ -10,6 +10,7 @@ ven en_src 0 {vdd}
 ren en_src en 10k
 iload vout_pin 0 {iload}
 
+.save v(vout_pin) v(ac_pin) v(vmid_pin)
 .tran 1n 14u uic
 .meas tran vout_mean avg v(vout_pin) from=10u to=14u
 .meas tran vin_max max par('v(ac_pin)-v(vmid_pin)') from=10u to=14u

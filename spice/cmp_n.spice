@@ -24,7 +24,10 @@ xo1 o1 vea vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.
 xo2 s1 offen_n o1 vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * current limit against a switch replica
-xrep z gn ac pw sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.25 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 1/12000 of the switch, 15 uA trips near 180 mA
+* three fingers of the switch's length in series keep the replica's ron on the switch's own curve
+xrep1 z gn z1 pw sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ with xrep2 and xrep3 1/12000 of the switch, 15 uA trips at 180 mA
+xrep2 z1 gn z2 pw sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrep3 z2 gn ac pw sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlz z pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA reference
 xm3 dl cgl z pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4 cgl cgl vss pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,0 +1,44 @@
+Design notes
+============
+
+Failures met while designing the first cut, with their cause and fix. Every run named here is a schematic simulation at the typical corner unless a corner is given.
+
+Passive gate left floating
+--------------------------
+
+The first passive network biased the switch gates through megaohm resistors. From a discharged output the gate followed AC through its gate-to-well and gate-drain capacitance, so neither switch turned on and the output stayed below 0.2 V (passive bench, 2.3 V link, 1 and 10 mA). A gate that must hold against several picofarads of coupling at 6.78 MHz needs a source impedance well under 3 kohm while AC moves.
+
+Bias node pumped by the gate charge
+-----------------------------------
+
+Tying the gate through AC-driven devices to a replica-derived bias node fixed the floating gate but moved the problem: every cycle the gate dumped 5 to 7 pC into the bias node, which rose to the output level and cancelled no threshold. A follower that sinks the dumped charge works once the output exceeds about 1.65 thresholds; below that no control signal exists except AC itself. The passive network is still open (see the pending list), and the start-up row is not met.
+
+N-well collapse during conduction
+---------------------------------
+
+With the well selected only by the two cross-coupled devices, the well floated whenever AC was within a threshold of VOUT, which is the whole of a conduction. The driver's pull-up, powered from the well, drew the 26 pC of each turn-off edge from it and pulled it 0.7 V below VOUT, forward-biasing the switch junctions and corrupting the comparator, whose input devices share the well (function bench, 3.0 V). The comparator block now ties the well to VOUT through a 400 um switch while the half-cycle is enabled and not limited, and releases it in a skip or after a limit trip, when AC can rise above VOUT. The N side ties PW to VSS the same way.
+
+Comparator offset set by a current ratio
+----------------------------------------
+
+The first comparator injected its offset current into the output node of the common-gate pair. The input devices run near weak inversion, so the trip point moved with the logarithm of the current ratio: about 60 mV needed a fivefold current. The offset current now flows through a 15 kohm resistor in series with the AC-side source, matched by an equal resistor on the VOUT side, so the trip moves by the current times 15 kohm. The N-side offset loop then settled to within 20 mA of zero turn-off current in about ten cycles (loop-off run, 2.3 V, 10 mA).
+
+Wrong replica ratio of the N-side current limit
+-----------------------------------------------
+
+The N-side replica (0.42 um by 0.5 um) was 1/4760 of the 2 mm switch, so 15 uA tripped the limit at 71 mA and every natural conduction at 2.3 V and 10 mA was cut short. The replica is now 0.42 um by 1.25 um, about 1/12000, for a trip near 180 mA.
+
+Inconsistent start state
+------------------------
+
+Runs started with `uic` and only the output nodes set left the capacitor ESL and ESR nodes at 0 V, so the stack discharged through 10 mohm into 0.5 nH at t = 0 and the output jumped to 5.4 V. The link netlist now sets every node of the stack and link to its rest voltage. The operating point of the whole circuit with the stack charged does not converge (gmin and source stepping both fail), so the regulated benches hold the stack at 3.3 V with a fixture switch for the first 10 us, until the bandgap has raised REF_OK, and start the link then.
+
+Start-up figure of a run that never regulated
+---------------------------------------------
+
+The first start-up measurement took the final mean of the run as the regulated level. A run that stayed at 0.2 V therefore reported 33 us and passed. The measurement now counts the whole run when the final level is more than 5% from 3.3 V, and it takes the last entry into the band of 98 to 102% of the final level, so overshoot and a late REF_OK count too.
+
+Simulation time
+---------------
+
+The package and capacitor inductances ring with the die capacitance at about 1 GHz after every switch edge, and the trapezoidal integrator followed the ringing with steps of 30 to 100 ps. Gear integration and the KLU solver cut the CPU time per simulated microsecond from about 80 to 15 to 40 seconds, depending on how often the switches conduct.
