@@ -1,4 +1,4 @@
-* the stack held at vstart by the test fixture until the link starts, so the controller is biased
+* the stack held at vstart by the test fixture until the link starts, so the controller is biased and REF_OK is up
 vpre pre_src 0 {vstart}
 spre pre_src vout_pin pre_on 0 fixture_switch
 vpremid premid_src 0 {vstart/2}

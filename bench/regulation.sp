@@ -1,5 +1,5 @@
 regulation: output level and ripple over link amplitude and load
-.param vpk=2.3 iload=5e-3 vstart=3.3 regen=1 tlink=10u
+.param vpk=2.3 iload=5e-3 vstart=3.3 regen=1 tlink=16u
 .include link.inc
 .include conditions.inc
 .include precharge.inc
@@ -15,12 +15,12 @@ rprobe vout_pin vout_probe 100
 cprobe vout_probe 0 80p
 
 .save v(vout_pin) v(vout_probe)
-.tran 1n 24u uic
-.meas tran vout_mean avg v(vout_pin) from=16u to=24u
-.meas tran vout_max max v(vout_probe) from=16u to=24u
-.meas tran vout_min min v(vout_probe) from=16u to=24u
+.tran 1n 30u uic
+.meas tran vout_mean avg v(vout_pin) from=22u to=30u
+.meas tran vout_max max v(vout_probe) from=22u to=30u
+.meas tran vout_min min v(vout_probe) from=22u to=30u
 .meas tran ripple_pp param='(vout_max-vout_min)*1000'
-.meas tran pin_max max v(vout_pin) from=16u to=24u
-.meas tran pin_min min v(vout_pin) from=16u to=24u
+.meas tran pin_max max v(vout_pin) from=22u to=30u
+.meas tran pin_min min v(vout_pin) from=22u to=30u
 .meas tran ripple_full_band_pp param='(pin_max-pin_min)*1000'
 .end

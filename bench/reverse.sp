@@ -1,5 +1,5 @@
 reverse: first conductions after a 2 us skip forced by en
-.param vpk=2.3 iload=10e-3 vstart=3.3 regen=1 tlink=10u
+.param vpk=2.3 iload=10e-3 vstart=3.3 regen=1 tlink=16u
 .include link.inc
 .include conditions.inc
 .include precharge.inc

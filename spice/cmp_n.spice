@@ -24,15 +24,18 @@ xo1 o1 vea vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.
 xo2 s1 offen_n o1 vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * current limit against a switch replica
-* three fingers of the switch's length in series keep the replica's ron on the switch's own curve
-xrep1 z gn z1 pw sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ with xrep2 and xrep3 1/12000 of the switch, 15 uA trips at 180 mA
-xrep2 z1 gn z2 pw sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrep3 z2 gn ac pw sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlz z pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA reference
-xm3 dl cgl z pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* six fingers of the switch's length in series keep the replica's ron on the switch's own curve
+xrep1 z gn z1 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ with xrep2 to xrep6 sets a static trip near 150 mA, so the delayed trip lands below 200 mA
+xrep2 z1 gn z2 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xrep3 z2 gn z3 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xrep4 z3 gn z4 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xrep5 z4 gn z5 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xrep6 z5 gn ac pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xlz z pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA, with xm3's 10 uA the 15 uA through the replica
+xm3 dl cgl z pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ limit pair, l=1 for matching at 10 uA
 xm4 cgl cgl vss pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl3 dl pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl4 cgl pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl3 dl pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA, for a fast trip
+xl4 cgl pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * decisions
 xr1 d1 req vout vss gate_inv wn=4 wp=1  $ trips low, so d1 swings less

@@ -21,15 +21,15 @@ xo2 o1 offen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 
 * current limit against a switch replica
 * four fingers of the switch's length in series keep the replica's ron on the switch's own curve
-xrep1 ac gp z1 nw sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ with xrep2 to xrep4 1/12000 of the switch, 15 uA trips at 180 mA
-xrep2 z1 gp z2 nw sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrep3 z2 gp z3 nw sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrep4 z3 gp z nw sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlz z ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA reference
-xm3 dl cgl z nw sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xrep1 ac gp z1 nw sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ with xrep2 to xrep4 sets a static trip near 150 mA, so the delayed trip lands below 200 mA
+xrep2 z1 gp z2 nw sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrep3 z2 gp z3 nw sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrep4 z3 gp z nw sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlz z ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA, with xm3's 10 uA the 15 uA through the replica
+xm3 dl cgl z nw sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ limit pair, l=1 for matching at 10 uA
 xm4 cgl cgl vout nw sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xl3 dl ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl4 cgl ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3 dl ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA, for a fast trip
+xl4 cgl ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * decisions
 xr1 d1 req_n vout vss gate_inv wn=0.5 wp=4  $ trips high, so d1 swings less

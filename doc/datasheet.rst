@@ -1,0 +1,111 @@
+Skodoubler datasheet
+====================
+
+Skodoubler is a regulating full-wave voltage-doubling rectifier for a sensor chip on a 6.78 MHz receive coil. Two active diodes charge a stacked pair of external capacitors on alternate half-cycles, so the output reaches nearly twice the link amplitude, and a hysteretic loop holds it at 3.3 V by skipping half-cycles. It is built on SKY130 with 5 V g5v0d10v5 devices only, and every block is a transistor-level SPICE subcircuit.
+
+Operation
+---------
+
+The coil drives AC against VMID, the midpoint of the capacitor stack. When AC rises above VOUT, the P-side comparator turns the PMOS switch on and charges the upper capacitor; when AC falls below VSS, the N-side comparator turns the NMOS switch on and charges the lower one. Each switch sits in a well that follows the more extreme of its two terminals, so no junction conducts while the switch is off.
+
+A comparator ends its conduction early by an offset that cancels its own delay. The offset current flows through a 15 kohm resistor in series with the comparator's AC-side input, so the trip point moves linearly with the current. The sample-and-hold tracks the switch voltage while the channel conducts and holds it at the start of the turn-off edge. Its error amplifier integrates the held value onto a 2 pF capacitor whose voltage (VEA) sets the offset current, so each conduction corrects the next.
+
+The skip comparator compares a divided VOUT with the bandgap reference. The control logic samples its request at each zero crossing of AC against VMID and enables or skips the coming half-cycle, so a mode change happens only while AC is between the rails. During a skip the comparator input and the sampled node are tied to their rail and the error amplifier is disconnected from VEA, which floats undisturbed (offset locking). The first conduction after the skip therefore uses the offset that was locked before it.
+
+A conduction whose current passes about 180 mA, sensed as the switch voltage against a series replica of the switch carrying 15 uA, is ended at once and gives no sample. While PGOOD is low the comparators release the gates and the passive network in each switch block biases them. The overvoltage trip (OV, about 4.4 V) forces a skip in every mode.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Description
+   * - AC
+     - inout
+     - -1.4 to 4.7 V
+     - Coil hot end, rectifier input
+   * - VMID
+     - inout
+     - about VOUT/2
+     - Coil return and capacitor stack midpoint
+   * - VOUT
+     - supply out
+     - 0 to 4.8 V
+     - Regulated output, supply of every block
+   * - VSS
+     - ground
+     - 0 V
+     - Ground and substrate
+   * - EN
+     - in
+     - 0 to VOUT
+     - High enables rectification, low forces a skip
+   * - REG_EN
+     - in
+     - 0 to VOUT
+     - High closes the skip loop, low holds it off; OV still applies
+   * - PGOOD
+     - out
+     - 0 to VOUT
+     - High once the active diodes have taken over
+
+Conditions
+----------
+
+Every figure below was measured on the link, coil, capacitor and package netlist of ``bench/link.inc``: a 6.78 MHz Thevenin source behind 5 ohm, a 1 uH, 551 pF, Q = 30 coil, a 47 nF output stack (two 94 nF capacitors with 10 mohm and 0.5 nH), and 1 nH with 50 mohm in series with every pin. EN and REG_EN are driven through 10 kohm. Regulated runs hold the stack at 3.3 V with a test fixture for 16 us, start the link, and measure from 6 us after the start. Ripple is the peak-to-peak value seen through a 20 MHz first-order bandwidth limit at the capacitor pin, as a ripple measurement on a board would be made; the unfiltered value, dominated by ringing of the package and capacitor inductance, is printed beside it as ``ripple_full_band_pp``.
+
+Results
+-------
+
+RESULTS
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+     - Supply current at 3.3 V
+   * - switch_p, switch_n
+     - 6 mm PMOS and 2 mm NMOS switches (1.15 and 1.1 ohm at tt), well selection, passive gate network
+     - Passive network only
+   * - cmp_p, cmp_n
+     - Common-gate comparator with switched offset current, current-limit trip against a switch replica, conduction logic, tapered gate driver
+     - About 40 uA each
+   * - sh_p, sh_n
+     - Track and hold on the turn-off edge, five-transistor error amplifier, 2 pF hold capacitor, offset-lock switches
+     - About 4 uA each
+   * - skip_cmp
+     - Compensated divider and hysteretic two-stage comparator, 10 mV hysteresis at VOUT
+     - 17 uA
+   * - zcd
+     - Zero-crossing comparator of AC against VMID
+     - 8 uA
+   * - startup
+     - Threshold-stack PGOOD detector with Schmitt trigger, temperature-compensated OV trip
+     - 2.3 uA
+   * - bias
+     - Beta-multiplier reference current with start-up
+     - 2 uA
+   * - bandgap
+     - Bandgap reference with start-up and REF_OK flag
+     - 13 uA
+   * - logic
+     - skip_ctrl as 5 V gates: skip decision and two flip-flops clocked by the zero crossings
+     - Leakage
+
+Known limitations
+-----------------
+
+The items below are open and listed in ``signoff/pending``.
+
+- The passive network does not start the rectifier from a discharged output, so the start-up row is not met.
+- The bandgap's VREF spreads by 4.9% (one sigma) with device mismatch, and REF_OK stays low in about a quarter of mismatch samples (300-sample run at tt in the block bench).
+- The active diodes are not yet drawn, so no figure comes from an extracted layout.
+- The real-number model, the logic's own bench and the stock-flow run of skip_ctrl are not built.
