@@ -30,10 +30,10 @@ record-no-limit:
 	rm -rf $(RECORD)/no_limit && mkdir -p $(RECORD)/no_limit
 	cp -r spice bench signoff $(RECORD)/no_limit/
 	cd $(RECORD)/no_limit && patch -p1 < ../../../tests/faults/no_current_limit.patch
-	cd $(RECORD)/no_limit && signoff sim $(CONFIG) regulation --corner tt --at vpk=3.0 --at iload=1e-3,10e-3
+	-cd $(RECORD)/no_limit && signoff sim $(CONFIG) regulation --corner tt --at vpk=3.0 --at iload=1e-3,10e-3
 
 record-vea-held:
 	rm -rf $(RECORD)/vea_held && mkdir -p $(RECORD)/vea_held
 	cp -r spice bench signoff $(RECORD)/vea_held/
 	cd $(RECORD)/vea_held && patch -p1 < ../../../tests/faults/vea_held.patch
-	cd $(RECORD)/vea_held && signoff sim $(CONFIG) reverse --corner tt --samples 0
+	-cd $(RECORD)/vea_held && signoff sim $(CONFIG) reverse --corner tt --samples 0

@@ -159,29 +159,30 @@ def ratio_percent(forward, reverse):
 def reverse_figure(wave, release, settle_updates=5, settle_volts=5e-3):
     """Worse reverse charge ratio of the first comparator-ended conduction after release.
 
-    Returns None when an offset loop had not settled before the skip: its last updates
-    before the skip spread by more than settle_volts.
+    Returns the ratio and whether both offset loops had settled before the skip, that is
+    whether their last updates before the skip spread by no more than settle_volts.
     """
     time = wave["time"]
     worst = None
+    settled = True
+    skip_start = crossing_time(time, column(wave, "v(en)"), 0.5 * column(wave, "v(vout)")[0], rising=False)
+    if skip_start is None or skip_start >= release:
+        raise MeasureError("en does not fall before the release")
     for side in ("p", "n"):
         windows = conductions(wave, side)
         vea = column(wave, f"v(xdut.vea_{side})")
-        skip_start = crossing_time(time, column(wave, "v(en)"), 0.5 * column(wave, "v(vout)")[0], rising=False)
-        if skip_start is None:
-            raise MeasureError("en never falls")
         before = [window for window in windows if time[window[2]] < skip_start and not limited(wave, window, side)]
         if len(before) < settle_updates:
             raise MeasureError(f"{side} side: {len(before)} updates before the skip")
         held = [vea[window[2]] for window in before[-settle_updates:]]
         if max(held) - min(held) > settle_volts:
-            return None
+            settled = False
         after = [window for window in windows if time[window[0]] > release and not limited(wave, window, side)]
         if not after:
             raise MeasureError(f"{side} side: no comparator-ended conduction after the skip")
         value = ratio_percent(*charges(wave, after[0], side))
         worst = value if worst is None else max(worst, value)
-    return worst
+    return worst, settled
 
 
 def lock_cycles(wave, limit=10.0):
@@ -244,14 +245,20 @@ def main(argv):
             print(f"t_ref_ok_us = {ref_ok * 1e6:.4g}")
     elif kind == "reverse":
         wave = read_wave(os.path.join(folder, "wave.txt"))
-        release = crossing_time(wave["time"], column(wave, "v(en)"), 0.5 * column(wave, "v(vout)")[0], rising=True)
+        en = column(wave, "v(en)")
+        level = 0.5 * column(wave, "v(vout)")[0]
+        skip_start = crossing_time(wave["time"], en, level, rising=False)
+        if skip_start is None:
+            raise MeasureError("en never falls")
+        release = crossing_time(wave["time"], en, level, rising=True, after=skip_start)
         if release is None:
             raise MeasureError("en never rises after the skip")
-        value = reverse_figure(wave, release)
-        if value is None:
-            print("vea had not settled before the skip; no reverse charge figure")
-        else:
+        value, settled = reverse_figure(wave, release)
+        if settled:
             print(f"q_ratio_pct = {value:.4g}")
+        else:
+            print("vea had not settled before the skip, so the row gets no value")
+            print(f"q_ratio_unsettled_pct = {value:.4g}")
     elif kind == "offset_loop":
         counts = [lock_cycles(read_wave(os.path.join(folder, name))) for name in ("wave_rest.txt", "wave_full.txt")]
         print(f"lock_cycles_rest = {counts[0]}")

@@ -11,7 +11,7 @@ ren en_src en 10k
 rload vout_pin 0 {3.3/iload}
 
 .save i(lpk_ac) v(vout) v(xdut.gp) v(xdut.gn) v(xdut.vea_p) v(xdut.vea_n) v(xdut.lim_p) v(xdut.lim_n) v(en)
-.tran 1n {tlink+8u} uic
+.tran 1n {tlink+10u} uic
 .control
 run
 set wr_singlescale

@@ -38,7 +38,17 @@ Start-up figure of a run that never regulated
 
 The first start-up measurement took the final mean of the run as the regulated level. A run that stayed at 0.2 V therefore reported 33 us and passed. The measurement now counts the whole run when the final level is more than 5% from 3.3 V, and it takes the last entry into the band of 98 to 102% of the final level, so overshoot and a late REF_OK count too.
 
+Current limit that never tripped
+--------------------------------
+
+The P-side limit never ended a conduction, even at 230 mA on the 3.0 V link, so each conduction carried 5 to 6 nC and stepped the output by about 60 mV (regulation bench, 3.0 V, 10 mA). A single narrow replica device has a far higher resistance per width than a 20 um finger of the switch, so the 15 uA reference set the trip near 300 mA. Three attempts were made on the 3.0 V, 10 mA run. A stack of four 2 um devices still tripped only above 220 mA. Four 4 um devices tripped on about a third of the conductions, at 200 to 215 mA, because the 5 uA limit comparator took 15 ns to decide, and the ripple through the 20 MHz probe was 66 to 72 mV. The final stack of four 5 um devices (six 1.5 um NMOS on the N side) sets a static trip near 150 mA, and the limit branch runs at 10 uA, so every conduction is limited at 200 to 225 mA after 7 to 15 ns and carries 1.3 to 2.6 nC. The trip still lands above the 200 mA of the plan, because the comparator is too slow for the 2 ns budget.
+
+Ripple measured through package ringing
+---------------------------------------
+
+The peak-to-peak output at the capacitor pin was 500 to 800 mV on the 3.0 V link, while the cycle-averaged output moved by only 50 mV. The difference is ringing of the 1 nH package and 0.5 nH capacitor inductance at about 1 GHz after each switch edge. Ripple is therefore read through a 20 MHz first-order probe, as a board measurement would be, and the full-band value is printed beside it.
+
 Simulation time
 ---------------
 
-The package and capacitor inductances ring with the die capacitance at about 1 GHz after every switch edge, and the trapezoidal integrator followed the ringing with steps of 30 to 100 ps. Gear integration and the KLU solver cut the CPU time per simulated microsecond from about 80 to 15 to 40 seconds, depending on how often the switches conduct.
+The package and capacitor inductances ring with the die capacitance at about 1 GHz after every switch edge, and the trapezoidal integrator followed the ringing with steps of 30 to 100 ps. Gear integration and the KLU solver cut the CPU time per simulated microsecond from about 80 to between 15 and 40 seconds, depending on how often the switches conduct. A relative tolerance of 2e-3 halved it again. On the function bench at tt (3.0 V, 5 mA) it moved the mean output from 3.3168 to 3.3160 V and the ripple from 60.05 to 59.64 mV against the default of 1e-3, and cut the run from 192 to 124 CPU seconds, so the benches use it.

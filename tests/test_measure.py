@@ -58,9 +58,13 @@ def test_startup_prints_settle_and_ref_ok(tmp_path):
 def test_reverse_takes_the_worse_switch_either_way():
     for name in ("reverse_p5_n12.txt", "reverse_p12_n5.txt"):
         wave = case(name)
-        release = measure.crossing_time(wave["time"], wave["v(en)"], 1.65, rising=True)
+        skip = measure.crossing_time(wave["time"], wave["v(en)"], 1.65, rising=False)
+        release = measure.crossing_time(wave["time"], wave["v(en)"], 1.65, rising=True, after=skip)
+        assert skip == pytest.approx(27 / 6.78e6, abs=1e-9)
         assert release == pytest.approx(41 / 6.78e6, abs=1e-9)
-        assert measure.reverse_figure(wave, release) == pytest.approx(12.0, rel=0.01)
+        value, settled = measure.reverse_figure(wave, release)
+        assert settled
+        assert value == pytest.approx(12.0, rel=0.01)
 
 
 def test_reverse_sign_of_each_switch():
@@ -77,14 +81,33 @@ def test_reverse_sign_of_each_switch():
 
 def test_reverse_gives_no_value_before_vea_settles():
     wave = case("reverse_unsettled.txt")
-    release = measure.crossing_time(wave["time"], wave["v(en)"], 1.65, rising=True)
-    assert measure.reverse_figure(wave, release) is None
+    release = measure.crossing_time(wave["time"], wave["v(en)"], 1.65, rising=True, after=1e-6)
+    value, settled = measure.reverse_figure(wave, release)
+    assert not settled
+    assert value == pytest.approx(12.0, rel=0.01)
 
 
 def test_reverse_skips_a_limited_conduction():
     wave = case("reverse_limited.txt")
-    release = measure.crossing_time(wave["time"], wave["v(en)"], 1.65, rising=True)
-    assert measure.reverse_figure(wave, release) == pytest.approx(5.0, rel=0.01)
+    release = measure.crossing_time(wave["time"], wave["v(en)"], 1.65, rising=True, after=1e-6)
+    assert measure.reverse_figure(wave, release)[0] == pytest.approx(5.0, rel=0.01)
+
+
+def test_reverse_release_is_after_the_skip(tmp_path):
+    with open(os.path.join(CASES, "reverse_p5_n12.txt")) as source:
+        text = source.read()
+    (tmp_path / "wave.txt").write_text(text)
+    result = run_measure("reverse", str(tmp_path))
+    assert result.returncode == 0
+    assert "q_ratio_pct = 12" in result.stdout
+
+
+def test_reverse_prints_no_row_value_when_unsettled(tmp_path):
+    with open(os.path.join(CASES, "reverse_unsettled.txt")) as source:
+        (tmp_path / "wave.txt").write_text(source.read())
+    result = run_measure("reverse", str(tmp_path))
+    assert result.returncode == 0
+    assert "q_ratio_pct" not in result.stdout.replace("q_ratio_unsettled_pct", "")
 
 
 # offset loop lock

@@ -71,10 +71,10 @@ def rectifier(name, p_share, n_share, settled=True, limited_first=False, cycles=
         vea_p = 1.5 if settled else 1.0 + 0.1 * time / 1e-6
         first_after = cycle == SKIP_END
         lim_p = 3.3 if (limited_first and first_after and p_on) else 0.0
-        en = 0.0 if skip else 3.3
+        en = 0.0 if skip or time < 5e-9 else 3.3
         return (time, current, 3.3, gp, gn, vea_p, 1.0, lim_p, 0.0, en)
 
-    edges = {0.0}
+    edges = {0.0, 5e-9}
     for cycle in range(cycles):
         for offset in (0.0, 20e-9, 40e-9, 50e-9, 90e-9, 110e-9, 120e-9):
             edges.add(cycle * PERIOD + offset)
