@@ -1,4 +1,4 @@
-offset_loop: lock of both offset loops from each end of their range, loop held off
+offset_loop: lock of both offset loops from no offset and from the full 150 mV offset, loop held off
 .param vpk=2.3 iload=10e-3 vstart=3.3 regen=0 tlink=0 pstart=0.9 nstart=3.3
 .include link.inc
 .include conditions.inc
@@ -20,7 +20,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata wave_rest.txt i(lpk_ac) v(vout) v(xdut.gp) v(xdut.gn) v(xdut.lim_p) v(xdut.lim_n)
-alterparam pstart=2.2
+alterparam pstart=1.55
 alterparam nstart=0.5
 reset
 run

@@ -19,11 +19,12 @@ xm2 cg cg s2 pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 xl1 d1 pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA
 xl2 cg pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA
 
-* offset current, switched in once the switch is on
+* offset current, steered into the input once the switch is on
+* xo1 conducts all the time, so its channel charge, and with it vea, is not disturbed by the steering
 xo1 o1 vea vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long, so the ea output range 0.3 to 2 V spans about 9 uA to 0
 xo2 s1 offen_n o1 vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xo3 vss offen o1 vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* current limit against a switch replica
 * six fingers of the switch's length in series keep the replica's ron on the switch's own curve
 xrep1 z gn z1 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ with xrep2 to xrep6 sets a static trip near 150 mA, so the delayed trip lands below 200 mA
 xrep2 z1 gn z2 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58

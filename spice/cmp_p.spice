@@ -15,11 +15,12 @@ xm2 cg cg s2 nw sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 p
 xl1 d1 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA
 xl2 cg ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA
 
-* offset current, switched in once the switch is on
-xo1 s1 vea o1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0 to about 10 uA as vea goes from 0.9 to 2.2 V
-xo2 o1 offen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* offset current, steered into the input once the switch is on
+* xo1 conducts all the time, so its channel charge, and with it vea, is not disturbed by the steering
+xo1 o1 vea vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0 to 10 uA, 150 mV of offset, as vea goes from 0.9 to 1.55 V
+xo2 s1 offen o1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo3 vout offen_n o1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* current limit against a switch replica
 * four fingers of the switch's length in series keep the replica's ron on the switch's own curve
 xrep1 ac gp z1 nw sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ with xrep2 to xrep4 sets a static trip near 150 mA, so the delayed trip lands below 200 mA
 xrep2 z1 gp z2 nw sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -27,7 +27,12 @@ xe4 eo ed vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xet tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 uA
 
 * update window: held sample, enabled half-cycle, no limit
-xw1 act trk_n lim_n win_n vout vss gate_nand3
+* the window opens a few ns after the hold starts, so a limit trip has set lim before it can pass a sample,
+* and closes as soon as tracking starts
+xh1 trk_n hold_b vout vss gate_inv wn=0.5 wp=0.5
+xch hold_b vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 75 fF, about 3 ns
+xh2 trk hold_b hold vout vss gate_nor2
+xw1 act hold lim_n win_n vout vss gate_nand3
 xw2 lim lim_n vout vss gate_inv
 xw3 win_n win vout vss gate_inv
 xout eo win vea vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, low leakage while vea is held

@@ -3,25 +3,48 @@
 xs ac gn vss pw sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 m=2 ad=145 as=145 pd=1029 ps=1029  $ 2 mm for 1.1 ohm at tt
 
 * well selection, pw = min(ac, vss)
-xwa pw vss ac pw sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ pulls the well to ac below vss
-xwb pw ac vss pw sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xwa pw vss ac pw sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pulls the well to ac below vss
+xwb pw ac vss pw sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* passive bias at vss + 0.65 vgs of a switch replica
-xrep ref mult vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ one switch finger as the threshold replica
-xr1 mult vss vss sky130_fd_pr__res_high_po w=0.35 l=1000  $ 1 Mohm
-xr2 ref mult vss sky130_fd_pr__res_high_po w=0.35 l=650  $ ref at 1.65 vgs above vss
-xrsink vout ref vss sky130_fd_pr__res_high_po w=0.35 l=1000  $ 1 Mohm, about 1.5 uA
-xfol vout ref bias vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ replica-matched follower, sources the gate charge drawn from bias
-xrdn bias vss vss sky130_fd_pr__res_high_po w=0.35 l=650  $ 1 uA follower bias
-xinv pgoodb pgood vout vss gate_inv
-xpre bias pgoodb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak, restores bias quickly after pgood falls
-xcb bias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF holds bias while the gate charge is shared
+* passive gate network
+* while pgood is low the gate is tied to vss while ac is high and to bias, about 0.65 vgs of a switch replica above vss,
+* while ac is low. at low vout the tie control has too little supply, and xtbp, driven by ac itself through xpass,
+* ties the gate to bias, which then sits near vss.
 
-* gate ties driven by ac itself, so they work from a discharged output
-xton gn ac bias vout sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ gate to bias while ac is low
-xtoff gn ac vss pw sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ gate to vss while ac is high
+* pgood at well level
+xpgp pgb pgood vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpgn pgb pgood vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp dis pgb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdn dis pgb pw pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak, loses to xdp when pw falls below a low pgb
+
+* tie control, acb high while ac is low and pgood is low
+xcup1 cmid dis vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ weak pull-up, so acb trips near vgs like xta
+xcup2 acb ac cmid vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcdn acb ac pw pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcoff acb dis pw pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass acg pgb ac pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ passes ac to xtbp while pgood is low
+xpup acg pgb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gate ties
+xta gn ac vss pw sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ holds 3 pF against the ac coupling as ac rises
+xtb bias acb gn pw sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtbp gn acg bias vout sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ works from vout = 0, off at the passive level by body effect
+xtc bias ac vss vout sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ keeps bias from being pumped below vss at low vout
+
+* bias, ref = 1.65 vgs and bias = ref - vgs
+xen feed pgood vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrf feed ref vss sky130_fd_pr__res_high_po w=0.35 l=1000  $ 1 Mohm, about 2 uA
+xrep ref mult vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=3 ad=11.6 as=11.6 pd=82.32 ps=82.32  $ three switch fingers at the follower current density
+xr1 ref mult vss sky130_fd_pr__res_high_po w=0.35 l=650  $ sets the 0.65 vgs step
+xr2 mult vss vss sky130_fd_pr__res_high_po w=0.35 l=1000  $ 1 Mohm
+xfol vout ref bias bias sky130_fd_pr__nfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=75.4 as=75.4 pd=535.08 ps=535.08  $ sources the gate charge within 0.1 V, in its own isolated well
+xrdn bias vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ 200 kohm follower load
+xcb bias vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 20 pF keeps the gate dump and kicks under 0.1 V
+xcr ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, ref against the follower gate coupling
 
 * wire estimates
-cwire_gn gn 0 100f
-cwire_ac ac 0 300f
+cwire_gn gn vss 100f
+cwire_ac ac vss 300f
+cwire_bias bias vss 50f
+cwire_acb acb vss 20f
 .ends
