@@ -4,6 +4,7 @@ import re
 import sys
 
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = +([0-9.eE+-]+)", re.MULTILINE)
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = +([0-9.eE+-]+)", re.MULTILINE)
 
 
 def bench_seconds(root):
@@ -17,9 +18,11 @@ def bench_seconds(root):
             continue
         bench = parts[parts.index("spec") + 1]
         with open(os.path.join(folder, "run.log"), errors="replace") as handle:
-            found = ELAPSED.findall(handle.read())
+            text = handle.read()
+        # a deck with a control block prints only the analysis time of its rusage line
+        found = ELAPSED.findall(text) or ANALYSIS.findall(text)[-1:]
         if not found:
-            raise ValueError(f"{folder}: run.log has no elapsed time")
+            raise ValueError(f"{folder}: run.log has no elapsed or analysis time")
         runs, seconds = totals.get(bench, (0, 0.0))
         totals[bench] = (runs + 1, seconds + sum(float(value) for value in found))
     return totals

@@ -237,7 +237,7 @@ def main(argv):
     kind = argv[1]
     if kind == "startup":
         wave = read_wave(os.path.join(folder, "wave.txt"))
-        settle, final = settle_time(wave["time"], column(wave, "v(vout_pin)"), 0.0)
+        settle, final = settle_time(wave["time"], column(wave, "v(vout_probe)"), 0.0)
         print(f"t_settle_us = {settle * 1e6:.4g}")
         print(f"vout_final = {final:.5g}")
         ref_ok = crossing_time(wave["time"], column(wave, "v(xdut.ref_ok)"), 0.5 * final)

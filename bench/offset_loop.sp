@@ -25,5 +25,6 @@ alterparam nstart=0.5
 reset
 run
 wrdata wave_full.txt i(lpk_ac) v(vout) v(xdut.gp) v(xdut.gn) v(xdut.lim_p) v(xdut.lim_n)
+rusage time
 .endc
 .end

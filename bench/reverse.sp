@@ -17,5 +17,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt i(lpk_ac) v(vout) v(xdut.gp) v(xdut.gn) v(xdut.vea_p) v(xdut.vea_n) v(xdut.lim_p) v(xdut.lim_n) v(en)
+rusage time
 .endc
 .end

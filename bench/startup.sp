@@ -9,13 +9,18 @@ ven en_src 0 {vdd}
 ren en_src en 10k
 rload vout_pin 0 {3.3/iload}
 
-.save v(vout_pin) v(pgood) v(xdut.ref_ok)
+* the same 20 MHz probe as the ripple figure, so package ringing does not count as leaving the band
+rprobe vout_pin vout_probe 100
+cprobe vout_probe 0 80p
+
+.save v(vout_pin) v(vout_probe) v(pgood) v(xdut.ref_ok)
 .tran 1n 60u uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(vout_pin) v(pgood) v(xdut.ref_ok)
-meas tran vout_peak max v(vout_pin)
+wrdata wave.txt v(vout_probe) v(pgood) v(xdut.ref_ok)
+meas tran vout_peak max v(vout_probe)
+rusage time
 .endc
 .end

@@ -12,7 +12,7 @@ A comparator ends its conduction early by an offset that cancels its own delay. 
 
 The skip comparator compares a divided VOUT with the bandgap reference. The control logic samples its request at each zero crossing of AC against VMID and enables or skips the coming half-cycle, so a mode change happens only while AC is between the rails. During a skip the comparator input and the sampled node are tied to their rail and the error amplifier is disconnected from VEA, which floats undisturbed (offset locking). The first conduction after the skip therefore uses the offset that was locked before it.
 
-A conduction whose current passes about 180 mA, sensed as the switch voltage against a series replica of the switch carrying 15 uA, is ended at once and gives no sample. While PGOOD is low the comparators release the gates and the passive network in each switch block biases them. The overvoltage trip (OV, about 4.4 V) forces a skip in every mode.
+A conduction whose current passes about 180 mA, sensed as the switch voltage against a series replica of the switch carrying 15 uA, is ended at once and gives no sample. While PGOOD is low the comparators release the gates and the passive network in each switch block biases them: a logic signal made from AC ties each gate to its rail on the reverse side and to a bias node, held about 0.6 of a replica threshold from the rail by a follower and a 20 pF capacitor, on the conducting side. The overvoltage trip (OV, about 4.4 V) forces a skip in every mode.
 
 Pins
 ----
@@ -61,7 +61,61 @@ Every figure below was measured on the link, coil, capacitor and package netlist
 Results
 -------
 
-RESULTS
+All figures are from the sign-off run of this revision, on the schematic netlists with junction areas and estimated wire loads. The README holds the full table with its status; the main figures are repeated here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Condition
+     - tt
+     - ss, -40 C
+     - ff, 125 C
+     - Limit
+   * - Output level
+     - 1 to 10 mA, 2.3 and 3.0 V link
+     - 3.300 to 3.314 V
+     - 3.308 to 3.325 V
+     - 3.272 to 3.285 V
+     - 3.2 to 3.4 V
+   * - Ripple, 20 MHz probe
+     - 1 to 10 mA, 2.3 and 3.0 V link
+     - 22 to 49 mV
+     - 27 to 57 mV
+     - 25 to 49 mV
+     - 60 mV
+   * - VCR at the pins, loop off
+     - 2.3 V, 10 mA
+     - 1.656
+     - 1.640
+     - 1.648
+     - 1.6
+   * - PCE
+     - 2.3 V, 5 mA
+     - 86.6%
+     - 85.5%
+     - 83.4%
+     - 75%
+   * - Quiescent current
+     - 3.3 V, 0.5 V link
+     - 142 uA
+     -
+     -
+     - 300 uA
+   * - Offset loop lock
+     - loop off, 2.3 V, 10 mA, worse start
+     - 10 cycles
+     - 101 cycles
+     - 6 cycles
+     - 50 cycles
+   * - Peak output, loop off
+     - 3.0 V, 1 mA
+     - 4.79 V
+     - 4.70 V
+     - 4.83 V
+     - 4.8 V
+
+The reverse-charge figure after a skip is not yet valid (no sample settled to the 5 mV criterion), and the start-up time is given in the README.
 
 Blocks
 ------
@@ -105,7 +159,9 @@ Known limitations
 
 The items below are open and listed in ``signoff/pending``.
 
-- The passive network does not start the rectifier from a discharged output, so the start-up row is not met.
+- From a discharged output the rectifier reaches regulation at every corner, but it overshoots before REF_OK rises, so the start-up row is not met. With a 10 mA load the passive level stops at 2.34 V, below the PGOOD threshold.
+- After a skip on the weak link the N side can stay at its current limit, and the offset voltage moves by more than 5 mV between updates, so the reverse-charge row has no value yet.
+- The current limit trips 7 to 15 ns late, at 200 to 225 mA, outside the intended 150 to 200 mA window.
 - The bandgap's VREF spreads by 4.9% (one sigma) with device mismatch, and REF_OK stays low in about a quarter of mismatch samples (300-sample run at tt in the block bench).
 - The active diodes are not yet drawn, so no figure comes from an extracted layout.
 - The real-number model, the logic's own bench and the stock-flow run of skip_ctrl are not built.

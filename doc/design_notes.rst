@@ -11,7 +11,7 @@ The first passive network biased the switch gates through megaohm resistors. Fro
 Bias node pumped by the gate charge
 -----------------------------------
 
-Tying the gate through AC-driven devices to a replica-derived bias node fixed the floating gate but moved the problem: every cycle the gate dumped 5 to 7 pC into the bias node, which rose to the output level and cancelled no threshold. A follower that sinks the dumped charge works once the output exceeds about 1.65 thresholds; below that no control signal exists except AC itself. The passive network is still open (see the pending list), and the start-up row is not met.
+Tying the gate through AC-driven devices to a replica-derived bias node fixed the floating gate but moved the problem: every cycle the gate dumped 5 to 7 pC into the bias node, which rose to the output level and cancelled no threshold. The passive network was then rebuilt. One logic signal made from AC switches both gate ties, so the gate never floats, a 20 pF capacitor on the bias node absorbs the dumped charge and a wide follower removes it, and a second tie driven by AC itself keeps the switch a plain diode while the output is below a threshold. From 0 V with PGOOD held low the output passes 2.9 V after 17.9 us at tt and 23.1 us at ss -40 C (passive bench, 2.3 V link, 1 mA). With 10 mA it stops at 2.34 V at tt, and a run with ideal gate offsets on the same link reaches only 2.53 V, so 2.9 V at 10 mA is out of reach of any passive rectifier on this link.
 
 N-well collapse during conduction
 ---------------------------------
@@ -23,10 +23,30 @@ Comparator offset set by a current ratio
 
 The first comparator injected its offset current into the output node of the common-gate pair. The input devices run near weak inversion, so the trip point moved with the logarithm of the current ratio: about 60 mV needed a fivefold current. The offset current now flows through a 15 kohm resistor in series with the AC-side source, matched by an equal resistor on the VOUT side, so the trip moves by the current times 15 kohm. The N-side offset loop then settled to within 20 mA of zero turn-off current in about ten cycles (loop-off run, 2.3 V, 10 mA).
 
+Offset voltage disturbed by its own switch
+------------------------------------------
+
+The first offset stage switched the offset current on and off at the source or drain of the device whose gate is VEA. Each switching moved that device between saturation and cut-off, and the change of its channel charge (about 100 fF of gate) kicked the 2 pF hold capacitor by 30 to 70 mV, so VEA moved during a skip and jumped between updates. The offset device now conducts all the time and a pair of switches steers its current either into the comparator input or into the rail. On the reverse bench at tt the P-side VEA then moved by 30 mV across the skip instead of 74 mV.
+
+Update window open during a limit trip
+--------------------------------------
+
+The error amplifier was connected to VEA as soon as the hold began, and the limit flag reached the window a few gate delays later. A limited conduction therefore passed a sample of about 200 mV of forward current for a nanosecond and moved the N-side VEA by up to 0.45 V. The window now opens about 3 ns after the hold starts and closes as soon as tracking starts again.
+
 Wrong replica ratio of the N-side current limit
 -----------------------------------------------
 
 The N-side replica (0.42 um by 0.5 um) was 1/4760 of the 2 mm switch, so 15 uA tripped the limit at 71 mA and every natural conduction at 2.3 V and 10 mA was cut short. The replica is now 0.42 um by 1.25 um, about 1/12000, for a trip near 180 mA.
+
+Output overshoot at start-up
+----------------------------
+
+With the passive network working, the output reaches regulation from 0 V, but the active diodes charge it above regulation before REF_OK rises, and it then discharges slowly through the 1 mA load. The first start-up runs also read the band at the pin, where package ringing of a few hundred millivolts kept the output outside the 2% band until the end of every run (58.7 to 59.9 us at the three corners in the sign-off run). Read through the same 20 MHz probe as the ripple, the start-up bench gives 35.3 us at tt and 19.9 us at ff_hot, but 53.8 us at ss_cold, where REF_OK rises 31.8 us after the link starts and the output has overshot to 4.03 V. This is the case found in the second review (R4), and it stays open: the bandgap flag must rise sooner at ss -40 C, or the controller must hold the output near regulation until it does.
+
+N side held at its current limit after a skip
+---------------------------------------------
+
+After the 2 us skip of the reverse bench (tt, 2.3 V, 10 mA) every N-side conduction ended at the current limit for the 4 us that were simulated, while the P side returned to comparator-ended conductions after 1.3 us and turned off with 7.6% reverse charge. A limited conduction carries at most about 1.7 nC, so the lower capacitor did not recover and the midpoint stayed low. This is the midpoint drift of the second review (R3), and the reverse row gets no value until it is solved.
 
 Inconsistent start state
 ------------------------

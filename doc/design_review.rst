@@ -21,19 +21,19 @@ Plan review
      - High
      - Stiff Thevenin link (5 ohm) across a 1 uH, 551 pF, Q = 30 coil, and a current limit sensed against a switch replica that ends a conduction at 150 to 200 mA.
      - Rows ripple and vout_level at 2.3 and 3.0 V; a recorded run with the limit disabled.
-     - D1_STATUS
+     - Met on the schematic at tt, ss_cold and ff_hot: ripple 22 to 57 mV. With the limit disabled (make record-no-limit, tt) the ripple at 3.0 V is 67.1 mV at 1 mA and 91.3 mV at 10 mA.
    * - D2
      - Skip decision latency (up to 127 ns) left out of the ripple budget.
      - High
      - Latency included in the budget model.
      - Row ripple at 10 mA, both links, every corner.
-     - D2_STATUS
+     - Met on the schematic at every corner: 49.1, 57.1 and 49.2 mV at 3.0 V and 10 mA (tt, ss_cold, ff_hot).
    * - D3
      - Start-up locked near 1 V because passive mode tied each gate to its well, as a skip does.
      - High
      - Passive mode is its own state: the comparators release the gates and a passive network in each switch block biases them.
      - Row startup at every corner; the passive bench of the switch blocks.
-     - D3_STATUS
+     - Partly: from 0 V the rectifier reaches regulation at every corner in 35.3 us (tt) and 19.9 us (ff_hot), but 53.8 us at ss_cold against 50 us, because REF_OK is late and the output overshoots before it; open.
    * - D4
      - Passive level (1.8 to 2.06 V) below the hand-over threshold at ss -40 C.
      - High
@@ -45,7 +45,7 @@ Plan review
      - High
      - Reference-free overvoltage trip (OV, about 4.4 V) in the start-up detector forces a skip in every mode.
      - Project row ov_peak: peak output with REG_EN low at 3.0 V and 1 mA, at most 4.8 V.
-     - D5_STATUS
+     - Met at tt (4.79 V) and ss_cold (4.70 V); 4.83 V at ff_hot, open. The start with REF_OK held low is not built.
    * - D6
      - Switch resistance and link too weak for 10 mA at 2.3 V, ff 125 C.
      - High
@@ -57,19 +57,19 @@ Plan review
      - High
      - The reverse row runs at 2.3 V and 10 mA where every half-cycle conducts; the bench prints no value unless VEA has settled; CPU time is printed by CI.
      - Row reverse_charge; the CPU report of .ci/run.
-     - D7_STATUS
+     - Built: the bench prints no value unless VEA settled, and .ci/run prints the CPU time of each bench. The row has no value yet, because VEA never settled to 5 mV (pending).
    * - D8
      - The reverse-charge figure could not fail on a strong link.
      - Medium
      - The figure counts the first comparator-ended conduction after the skip, at 2.3 V and 10 mA.
      - A recorded run with VEA held at its reset value must give more than 10%; later a planted fault.
-     - D8_STATUS
+     - Recorded (make record-vea-held, tt, schematic): with VEA held at its reset value the conductions before the skip return 27 to 36% (P) and 16 to 21% (N) of their forward charge, and the first comparator-ended N conduction after the skip returns 19.2%; every P conduction in the 1.6 us after the skip ended at the limit. The planted fault is not built.
    * - D9
      - The sampled error is smaller than the gate feedthrough when sampled after turn-off.
      - Medium
      - The switch voltage is sampled at the start of the turn-off edge, while the channel conducts.
      - Row offset_loop_lock at ss_cold and ff_hot, and with the extracted AC node once drawn.
-     - D9_STATUS
+     - Met at tt (10 cycles) and ff_hot (6); 101 cycles at ss_cold from the no-offset start, open. The extracted AC node waits for the layout.
    * - D10
      - Conduction loss taken from the wrong pulse shape.
      - Medium

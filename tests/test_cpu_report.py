@@ -19,9 +19,11 @@ def test_seconds_add_up_by_bench(tmp_path):
     write_log(tmp_path, "regulation", "tt_a", "stuff\nTotal elapsed time (seconds) = 120.5 \n")
     write_log(tmp_path, "regulation", "ss_b", "Total elapsed time (seconds) = 30 \n")
     write_log(tmp_path, "iq", "tt", "Total elapsed time (seconds) = 7.25 \n")
+    write_log(tmp_path, "startup", "tt", "Total analysis time (seconds) = 40\nTotal analysis time (seconds) = 95.5\n")
     totals = cpu_report.bench_seconds(str(tmp_path))
     assert totals["regulation"] == (2, pytest.approx(150.5))
     assert totals["iq"] == (1, pytest.approx(7.25))
+    assert totals["startup"] == (1, pytest.approx(95.5))
 
 
 def test_log_without_time_fails(tmp_path):

@@ -25,7 +25,7 @@ def run_measure(kind, folder):
 
 def test_settle_is_the_last_entry_into_the_band():
     wave = case("startup_overshoot.txt")
-    settle, final = measure.settle_time(wave["time"], wave["v(vout_pin)"], 0.0)
+    settle, final = measure.settle_time(wave["time"], wave["v(vout_probe)"], 0.0)
     assert final == pytest.approx(3.3, abs=1e-6)
     # the overshoot to 3.5 V leaves the 3.366 V band edge at 26.7 us on its way down
     assert settle == pytest.approx(26.6e-6, abs=0.15e-6)

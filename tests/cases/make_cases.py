@@ -32,7 +32,7 @@ def startup():
             vout = 3.3
         ref_ok = 3.3 if time >= 12e-6 else 0.0
         rows.append((time, vout, 3.3 if time > 8e-6 else 0.0, ref_ok))
-    write("startup_overshoot.txt", ["time", "v(vout_pin)", "v(pgood)", "v(xdut.ref_ok)"], rows)
+    write("startup_overshoot.txt", ["time", "v(vout_probe)", "v(pgood)", "v(xdut.ref_ok)"], rows)
 
 
 def conduction_current(offset, forward, reverse_share):

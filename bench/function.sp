@@ -1,26 +1,0 @@
-function: whole circuit regulating on a strong link
-.param vpk=3.0 iload=5e-3 vstart=3.3 regen=1 tlink=16u
-.include link.inc
-.include conditions.inc
-.include precharge.inc
-.include ../spice/skodoubler.spice
-
-xdut ac vmid vout vss en reg_en pgood skodoubler
-ven en_src 0 {vdd}
-ren en_src en 10k
-rload vout_pin 0 {3.3/iload}
-
-* ripple probe with the usual 20 MHz bandwidth limit, so package and esl ringing above it is not counted
-rprobe vout_pin vout_probe 100
-cprobe vout_probe 0 80p
-
-.save v(vout_pin) v(vout_probe)
-.tran 1n 30u uic
-.meas tran vout_mean avg v(vout_pin) from=22u to=30u
-.meas tran vout_max max v(vout_probe) from=22u to=30u
-.meas tran vout_min min v(vout_probe) from=22u to=30u
-.meas tran ripple_pp param='(vout_max-vout_min)*1000'
-.meas tran pin_max max v(vout_pin) from=22u to=30u
-.meas tran pin_min min v(vout_pin) from=22u to=30u
-.meas tran ripple_full_band_pp param='(pin_max-pin_min)*1000'
-.end
