@@ -24,8 +24,8 @@ xca vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, about -35 dB at 6.78 
 * amplifier
 xma1 amp_diode emit_a amp_tail amp_tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ own well, weak inversion for a low input level
 xma2 amp_out sense_b amp_tail amp_tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matched to xma1
-xma3 amp_diode amp_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xma4 amp_out amp_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma3 amp_diode amp_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=4 mirror load against offset
+xma4 amp_out amp_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xma3
 xma5 pgate amp_out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice xma3 at twice its current, no systematic offset
 xcx amp_out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, 1.1 MHz crossover and 75 degrees
 cw1 pgate vss 5f  $ wire estimate
@@ -36,10 +36,10 @@ cw2 amp_out vss 3f  $ wire estimate
 xms1 kick vcore vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-up, 0.43 uA once running at 3.3 V
 xms2 kick vcore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wins over xms1 at 1.2 V in every corner
 xms3 pgate kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ limited kick, below the final diode current
-xms4 cmp_out kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms4 cmp_out kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, only kicks the start-up
 * extra amplifier tail until the flag rises, because after the kick the amplifier alone slews too slowly at low current
 xms5 boost_mid ref_ok vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ two in series keep the boost offset under 0.6 %
-xms6 amp_tail ref_ok boost_mid vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms6 amp_tail ref_ok boost_mid vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, a weak extra bias until ref_ok
 cw3 kick vss 2f  $ wire estimate
 
 * detector branch
@@ -55,10 +55,10 @@ cw5 emit_a vss 5f  $ wire estimate
 * flag comparator
 xmc1 cmp_out emit_a cmp_tail cmp_tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ own well
 xmc2 cmp_diode detect cmp_tail cmp_tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matched to xmc1
-xmc3 cmp_diode cmp_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc4 cmp_out cmp_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc3 cmp_diode cmp_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=4 mirror load against offset
+xmc4 cmp_out cmp_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmc3
 xcc cmp_out vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.29 pF, delays the flag about 3 us so start-up current bursts do not reach it
-xmx ok_n cmp_out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmx ok_n cmp_out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small output inverter
 xmy ok_n pgate vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.19 uA pull-up, off with the core
 xcb ok_n vout sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ holds ok_n at vout during the supply ramp
 xmi1 ref_ok ok_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ outweighs xmi2 leakage while vout is below a threshold

@@ -1,7 +1,7 @@
 .subckt cmp_n ac vss gn pw vea act pgood lim zc ibias vout
 * pmos bias
 xpb pb ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA into the pmos reference
-xpd pb pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd pb pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ l=2 reference for the 10 uA loads
 
 * sensing enable and input ties
 xen1 act pgood en_n vout vss gate_nand2
@@ -15,28 +15,28 @@ xtie s0 en_n vss pw sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xrs1 s1 s0 vss sky130_fd_pr__res_high_po w=0.35 l=15  $ 15 kohm, up to 130 mV of offset
 xrs2 s2 vss vss sky130_fd_pr__res_high_po w=0.35 l=15  $ matches xrs1 under the bias current
 xm1 d1 cg s1 pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ short and narrow for a light d1, about 150 uS at 10 uA
-xm2 cg cg s2 pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 cg cg s2 pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xm1
 xl1 d1 pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA
 xl2 cg pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA
 
 * offset current, steered into the input once the switch is on
 * xo1 conducts all the time, so its channel charge, and with it vea, is not disturbed by the steering
 xo1 o1 vea vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long, so the ea output range 0.3 to 2 V spans about 9 uA to 0
-xo2 s1 offen_n o1 vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xo3 vss offen o1 vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xo2 s1 offen_n o1 vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ steering switch, minimum drop
+xo3 vss offen o1 vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xo2
 
 * six fingers of the switch's length in series keep the replica's ron on the switch's own curve
 xrep1 z gn z1 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ with xrep2 to xrep6 sets a static trip near 150 mA, so the delayed trip lands below 200 mA
-xrep2 z1 gn z2 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xrep3 z2 gn z3 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xrep4 z3 gn z4 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xrep5 z4 gn z5 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xrep6 z5 gn ac pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xrep2 z1 gn z2 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xrep1
+xrep3 z2 gn z3 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xrep1
+xrep4 z3 gn z4 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xrep1
+xrep5 z4 gn z5 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xrep1
+xrep6 z5 gn ac pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xrep1
 xlz z pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA, with xm3's 10 uA the 15 uA through the replica
 xm3 dl cgl z pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ limit pair, l=1 for matching at 10 uA
-xm4 cgl cgl vss pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 cgl cgl vss pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xm3
 xl3 dl pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA, for a fast trip
-xl4 cgl pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl4 cgl pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xl3
 
 * decisions
 xr1 d1 req vout vss gate_inv wn=4 wp=1  $ trips low, so d1 swings less

@@ -30,6 +30,6 @@ xt4 s3 ck_n ck s1 vdd vss logic_tgate
 .ends
 
 .subckt logic_tgate a on on_n b vdd vss
-xn a on b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp a on_n b vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn a on b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum pass device, the flip-flops run at 6.78 MHz
+xp a on_n b vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2:1 to match the nmos
 .ends

@@ -1,7 +1,7 @@
 .subckt sh_n ac vss pw gn vea act lim pgood ibias vout
 * pmos bias
 xpb pb ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 uA into the pmos reference
-xpd pb pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd pb pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ l=2 reference for the tail
 
 * track while the switch conducts, hold from the start of the turn-off edge
 xk1 gn trk_n vout vss gate_inv wn=1 wp=4
@@ -14,13 +14,13 @@ xcs smp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, kT/C noise under 0.1
 xa1 act act_n vout vss gate_inv
 xa2 act_n lim tie_n vout vss gate_nor2
 xa3 tie_n tie vout vss gate_inv
-xtie smp tie vss pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtie smp tie vss pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, only discharges 0.5 pF
 
 * five-transistor error amplifier
 xe1 eo smp tail vout sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ large pair against mismatch
-xe2 ed vss tail vout sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xe3 ed ed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xe4 eo ed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe2 ed vss tail vout sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ as xe1
+xe3 ed ed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=2 mirror load against offset
+xe4 eo ed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xe3
 xet tail pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA, halves the loop gain of the fast n-side loop
 
 * update window: held sample, enabled half-cycle, no limit
@@ -36,5 +36,5 @@ xout eo win vea vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xcomp vea vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF sets the loop gain per update
 
 * reset to no offset while pgood is low
-xrst vea pgood vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrst vea pgood vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, resets 2 pF while pgood is low
 .ends

@@ -3,9 +3,9 @@
 * divider
 * the top string sits in an n-well tied to vout, so its own capacitance helps the compensation
 xrtop1 vout top vout sky130_fd_pr__res_high_po w=0.35 l=500  $ 2 uA string
-xrtop2 top tap vout sky130_fd_pr__res_high_po w=0.35 l=500
+xrtop2 top tap vout sky130_fd_pr__res_high_po w=0.35 l=500  $ as xrtop1
 xrbot1 tap bot vss sky130_fd_pr__res_high_po w=0.35 l=284.75  $ 4/7 of the top string, centres the band on 3.3 V
-xrbot2 bot foot vss sky130_fd_pr__res_high_po w=0.35 l=284.75
+xrbot2 bot foot vss sky130_fd_pr__res_high_po w=0.35 l=284.75  $ as xrbot1
 xrhyst foot vss vss sky130_fd_pr__res_high_po w=0.35 l=2.1  $ 10 mV band at vout
 
 * compensation
