@@ -36,7 +36,7 @@ The error amplifier was connected to VEA as soon as the hold began, and the limi
 Wrong replica ratio of the N-side current limit
 -----------------------------------------------
 
-The N-side replica (0.42 um by 0.5 um) was 1/4760 of the 2 mm switch, so 15 uA tripped the limit at 71 mA and every natural conduction at 2.3 V and 10 mA was cut short. The replica is now 0.42 um by 1.25 um, about 1/12000, for a trip near 180 mA.
+The N-side replica (0.42 um by 0.5 um) was 1/4760 of the 2 mm switch, so 15 uA tripped the limit at 71 mA and every natural conduction at 2.3 V and 10 mA was cut short. The replica was lengthened to 0.42 um by 1.25 um, about 1/12000, and later replaced by a series stack of switch-length devices (next note).
 
 Output overshoot at start-up
 ----------------------------
@@ -51,7 +51,7 @@ After the 2 us skip of the reverse bench (tt, 2.3 V, 10 mA) every N-side conduct
 Inconsistent start state
 ------------------------
 
-Runs started with `uic` and only the output nodes set left the capacitor ESL and ESR nodes at 0 V, so the stack discharged through 10 mohm into 0.5 nH at t = 0 and the output jumped to 5.4 V. The link netlist now sets every node of the stack and link to its rest voltage. The operating point of the whole circuit with the stack charged does not converge (gmin and source stepping both fail), so the regulated benches hold the stack at 3.3 V with a fixture switch for the first 10 us, until the bandgap has raised REF_OK, and start the link then.
+Runs started with `uic` and only the output nodes set left the capacitor ESL and ESR nodes at 0 V, so the stack discharged through 10 mohm into 0.5 nH at t = 0 and the output jumped to 5.4 V. The link netlist now sets every node of the stack and link to its rest voltage. The operating point of the whole circuit with the stack charged does not converge (gmin and source stepping both fail), so the regulated benches hold the stack at 3.3 V with a fixture switch for the first 16 us, until the bandgap has raised REF_OK at every corner (it needs about 13 us at ss -40 C from a standing start), and start the link then.
 
 Start-up figure of a run that never regulated
 ---------------------------------------------
