@@ -20,7 +20,7 @@ Every block is a hand-written SPICE subcircuit in `spice/`, and `spice/skodouble
 
 ## Results
 
-Every figure below comes from the sign-off run of this revision (`signoff run signoff/skodoubler.toml`, the run that `.ci/run` makes), simulated on the schematic netlists with junction areas and estimated wire loads. None comes from an extracted layout yet, and none from a model. Ranges span the load and link combinations of the row.
+Every figure below comes from the sign-off runs of this revision (`signoff run signoff/skodoubler.toml`, the run that `.ci/run` makes, on a clean clone), simulated on the schematic netlists with junction areas and estimated wire loads. None comes from an extracted layout yet, and none from a model. Ranges span the load and link combinations of the row.
 
 | Row | Limit | tt | ss_cold (ss, -40 C) | ff_hot (ff, 125 C) | Status |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ Every figure below comes from the sign-off run of this revision (`signoff run si
 | vcr, loop off, 2.3 V, 10 mA | at least 1.6 | 1.656 | 1.640 | 1.648 | met (against vpk: 1.531, 1.513, 1.519) |
 | pce, 2.3 V, 5 mA | at least 75% | 86.6 | 85.5 | 83.4 | met on the schematic; the row asks for extracted active diodes, not drawn yet |
 | pce_typical (stretch) | at least 80% | 86.6 | | | met on the schematic |
-| startup, 2.3 V, 1 mA, from 0 V | at most 50 us | 35.3 | 53.8 | 19.9 | open at ss_cold (from a run of the startup bench alone, after its band was read through the ripple probe) |
+| startup, 2.3 V, 1 mA, from 0 V | at most 50 us | 35.3 | 53.8 | 19.9 | open at ss_cold |
 | reverse_charge, 20 mismatch samples | at most 10% | | no value | no value | open: VEA never settled to 5 mV before the skip; unsettled ratios 7.9 to 23% (ss_cold), 4.2 to 9.1% (ff_hot) |
 | iq | at most 300 uA | 142 | | | met |
 | function_typical, 3.0 V, 5 mA | 3.2 to 3.4 V | 3.311 | | | met |
