@@ -43,7 +43,7 @@ Open items, with their measured values and reasons, are listed in `signoff/pendi
 
 ### Simulation time
 
-The whole circuit has 496 transistors. Run alone at tt during design, before the passive start-up network (about 40 more transistors) was added, the function bench (16 us of biased idle, then 14 us on the 3.0 V link) took 124 CPU seconds, about 7.5 CPU seconds per microsecond of switching, within the 12 s/us budget; the final netlist was not timed alone. Under the full sign-off load, with eight runs sharing eight cores, the same bench took 271 s, and a continuously conducting run (2.3 V, 10 mA) about 30 s/us. The first sign-off run of this netlist took 395 CPU minutes and 54 minutes on 8 cores, against the 30 minutes aimed at; the reverse-charge row alone (40 runs) took 185 CPU minutes.
+The whole circuit has 496 transistors. Run alone at tt during design, before the passive start-up network (about 40 more transistors) was added, the function bench (16 us of biased idle, then 14 us on the 3.0 V link) took 124 CPU seconds, about 7.5 CPU seconds per microsecond of switching, within the 12 s/us budget; the final netlist was not timed alone. Under the full sign-off load, with eight runs sharing eight cores, the same bench took 271 s, and a continuously conducting run (2.3 V, 10 mA) about 30 s/us. The first sign-off run of this netlist took 395 CPU minutes and 54 minutes on 8 cores, and the clean-clone run of `.ci/run` on this revision 490 CPU minutes and 69 minutes (SIGNOFF OPEN), against the 30 minutes aimed at; the reverse-charge row alone (40 runs) took 185 and 286 CPU minutes.
 
 ## Use
 
