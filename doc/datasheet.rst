@@ -125,9 +125,9 @@ Blocks
 
    * - Block
      - Function
-     - Supply current at 3.3 V
+     - Supply current at 3.3 V, tt (skip_cmp, startup and bandgap from their block benches; the others are the mirrored bias currents of the netlist, not measured)
    * - switch_p, switch_n
-     - 6 mm PMOS and 2 mm NMOS switches (1.15 and 1.1 ohm at tt), well selection, passive gate network
+     - 6 mm PMOS and 2 mm NMOS switches (1.15 and 1.1 ohm at tt in a DC check with 0.1 V across the full switch widths), well selection, passive gate network
      - Passive network only
    * - cmp_p, cmp_n
      - Common-gate comparator with switched offset current, current-limit trip against a switch replica, conduction logic, tapered gate driver
