@@ -13,6 +13,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vout) v(vref) v(ref_ok)
-rusage time
+rusage everything
 .endc
 .end

@@ -4,11 +4,15 @@ import re
 import sys
 
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = +([0-9.eE+-]+)", re.MULTILINE)
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = +([0-9.eE+-]+)", re.MULTILINE)
 
 
 def bench_seconds(root):
-    """CPU seconds of ngspice runs under root, by bench, from each run.log."""
+    """Seconds of ngspice runs under root, by bench, from each run.log.
+
+    ngspice prints the elapsed time of its whole process, every analysis of the deck included,
+    at the end of a batch run and on `rusage everything`; the time is cumulative, so the last
+    and largest value counts. With one single-threaded run a core it equals the CPU time.
+    """
     totals = {}
     for folder, _, files in os.walk(root):
         if "run.log" not in files:
@@ -19,12 +23,11 @@ def bench_seconds(root):
         bench = parts[parts.index("spec") + 1]
         with open(os.path.join(folder, "run.log"), errors="replace") as handle:
             text = handle.read()
-        # a deck with a control block prints only the analysis time of its rusage line
-        found = ELAPSED.findall(text) or ANALYSIS.findall(text)[-1:]
+        found = ELAPSED.findall(text)
         if not found:
-            raise ValueError(f"{folder}: run.log has no elapsed or analysis time")
+            raise ValueError(f"{folder}: run.log has no elapsed time")
         runs, seconds = totals.get(bench, (0, 0.0))
-        totals[bench] = (runs + 1, seconds + sum(float(value) for value in found))
+        totals[bench] = (runs + 1, seconds + max(float(value) for value in found))
     return totals
 
 

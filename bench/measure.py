@@ -97,21 +97,29 @@ def crossing_time(time, values, level, rising=True, after=None):
     return None
 
 
+def die_ground(wave):
+    """The die's VSS, against which gates and held voltages are read."""
+    return column(wave, "v(vss)")
+
+
 def conductions(wave, side):
     """Conduction windows of one switch: on edge, off edge, end of the gate's off ramp.
 
-    The p switch conducts while its gate is below half of vout, the n switch while its gate
-    is above half of vout. A window ends when the gate has completed 90% of its off ramp.
+    The gate is read against the die's VSS and VOUT. The p switch conducts while its gate is
+    below half of the supply, the n switch while its gate is above half of it. A window ends
+    when the gate has completed 90% of its off ramp.
     """
     time = wave["time"]
     vout = column(wave, "v(vout)")
+    ground = die_ground(wave)
     gate = column(wave, "v(xdut.gp)" if side == "p" else "v(xdut.gn)")
     windows = []
     state = "off"
-    for index, moment in enumerate(time):
-        level = gate[index] / vout[index] if vout[index] > 0.5 else None
-        if level is None:
+    for index in range(len(time)):
+        supply = vout[index] - ground[index]
+        if supply <= 0.5:
             continue
+        level = (gate[index] - ground[index]) / supply
         on = level < 0.5 if side == "p" else level > 0.5
         done = level > 0.9 if side == "p" else level < 0.1
         if state == "off" and on:
@@ -156,60 +164,140 @@ def ratio_percent(forward, reverse):
     return 100.0 * reverse / forward
 
 
-def reverse_figure(wave, release, settle_updates=5, settle_volts=5e-3):
-    """Worse reverse charge ratio of the first comparator-ended conduction after release.
+def value_at(time, values, moment):
+    """Linear interpolation of values at one moment inside the run."""
+    if moment < time[0] or moment > time[-1]:
+        raise MeasureError(f"{moment:g} s is outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= moment:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    if span <= 0:
+        return values[low]
+    return values[low] + (values[high] - values[low]) * (moment - time[low]) / span
 
-    Returns the ratio and whether both offset loops had settled before the skip, that is
-    whether their last updates before the skip spread by no more than settle_volts.
+
+def turn_on_time(wave, window, side):
+    """Moment the gate crosses half of the die supply on its way on."""
+    time = wave["time"]
+    start = window[0]
+    if start == 0:
+        return time[0]
+    ground = die_ground(wave)
+    vout = column(wave, "v(vout)")
+    gate = column(wave, "v(xdut.gp)" if side == "p" else "v(xdut.gn)")
+    before = (gate[start - 1] - ground[start - 1]) / (vout[start - 1] - ground[start - 1]) - 0.5
+    after = (gate[start] - ground[start]) / (vout[start] - ground[start]) - 0.5
+    fraction = before / (before - after) if before != after else 1.0
+    return time[start - 1] + fraction * (time[start] - time[start - 1])
+
+
+def vea_readings(wave, windows, side, lead=2e-9):
+    """VEA against the die's VSS, lead seconds before the turn-on of each window."""
+    time = wave["time"]
+    vea = column(wave, f"v(xdut.vea_{side})")
+    ground = die_ground(wave)
+    readings = []
+    for window in windows:
+        moment = turn_on_time(wave, window, side) - lead
+        readings.append(value_at(time, vea, moment) - value_at(time, ground, moment))
+    return readings
+
+
+def trend(readings):
+    """Least-squares slope of readings against their index, times the number of readings."""
+    count = len(readings)
+    if count < 2:
+        raise MeasureError("a trend needs at least two readings")
+    mean_index = (count - 1) / 2
+    mean_value = sum(readings) / count
+    numerator = sum((index - mean_index) * (value - mean_value) for index, value in enumerate(readings))
+    denominator = sum((index - mean_index) ** 2 for index in range(count))
+    return numerator / denominator * count
+
+
+class ReverseResult:
+    def __init__(self):
+        self.ratio = None
+        self.settled = True
+        self.sides = {}
+
+
+def reverse_figure(wave, skip_start, release, before_count=5, trend_count=10, trend_limit=10e-3):
+    """Reverse charge ratio of the regulated run around one skip.
+
+    On each switch the figure is the larger of the first comparator-ended conduction after the
+    release and the worst of the last before_count comparator-ended conductions before the
+    skip; the worse switch gives the result. The run is settled when, on both switches, the
+    trend of the last trend_count VEA readings before the skip is under trend_limit.
     """
     time = wave["time"]
-    worst = None
-    settled = True
-    skip_start = crossing_time(time, column(wave, "v(en)"), 0.5 * column(wave, "v(vout)")[0], rising=False)
-    if skip_start is None or skip_start >= release:
-        raise MeasureError("en does not fall before the release")
+    if not skip_start < release:
+        raise MeasureError("the release does not follow the skip")
+    result = ReverseResult()
     for side in ("p", "n"):
         windows = conductions(wave, side)
-        vea = column(wave, f"v(xdut.vea_{side})")
-        before = [window for window in windows if time[window[2]] < skip_start and not limited(wave, window, side)]
-        if len(before) < settle_updates:
-            raise MeasureError(f"{side} side: {len(before)} updates before the skip")
-        held = [vea[window[2]] for window in before[-settle_updates:]]
-        if max(held) - min(held) > settle_volts:
-            settled = False
-        after = [window for window in windows if time[window[0]] > release and not limited(wave, window, side)]
+        ended = [window for window in windows if not limited(wave, window, side)]
+        before = [window for window in ended if time[window[2]] < skip_start]
+        if len(before) < max(before_count, trend_count):
+            raise MeasureError(f"{side} side: {len(before)} comparator-ended conductions before the skip")
+        after = [window for window in ended if time[window[0]] > release]
         if not after:
             raise MeasureError(f"{side} side: no comparator-ended conduction after the skip")
-        value = ratio_percent(*charges(wave, after[0], side))
-        worst = value if worst is None else max(worst, value)
-    return worst, settled
+        first_after = ratio_percent(*charges(wave, after[0], side))
+        worst_before = max(ratio_percent(*charges(wave, window, side)) for window in before[-before_count:])
+        turned_on = [window for window in windows if time[window[0]] < skip_start]
+        readings = vea_readings(wave, turned_on[-trend_count:], side)
+        side_trend = trend(readings)
+        if abs(side_trend) >= trend_limit:
+            result.settled = False
+        result.sides[side] = {
+            "first_after": first_after,
+            "worst_before": worst_before,
+            "trend": side_trend,
+            "spread": max(readings) - min(readings),
+            "updates": len(before),
+        }
+        value = max(first_after, worst_before)
+        result.ratio = value if result.ratio is None else max(result.ratio, value)
+    return result
 
 
-def lock_cycles(wave, limit=10.0):
+def lock_cycles(wave, start, limit=10.0):
     """Cycles until the reverse charge ratio stays at or below limit, worse switch.
 
-    Cycles are counted from the start of the link; a switch that never locks gives the
-    number of cycles in the run plus one.
+    Cycles are counted from start, the release of the test fixture just before the link
+    starts; a switch that never locks gives the number of cycles in the run plus one. Also
+    returns VEA against the die's VSS 2 ns before the first conduction of each switch.
     """
     time = wave["time"]
-    cycles_run = int(round(time[-1] / PERIOD))
+    cycles_run = int(round((time[-1] - start) / PERIOD))
     worst = 0
+    first_vea = {}
     for side in ("p", "n"):
+        windows = conductions(wave, side)
+        if not windows:
+            raise MeasureError(f"{side} side: no conduction")
+        first_vea[side] = vea_readings(wave, windows[:1], side)[0]
         last_bad = 0
         seen = 0
-        for window in conductions(wave, side):
+        for window in windows:
             if limited(wave, window, side):
                 continue
             seen += 1
-            cycle = int(time[window[0]] // PERIOD) + 1
+            cycle = int((time[window[0]] - start) // PERIOD) + 1
             if ratio_percent(*charges(wave, window, side)) > limit:
                 last_bad = cycle
         if seen == 0:
-            raise MeasureError(f"{side} side: no conduction")
+            raise MeasureError(f"{side} side: no comparator-ended conduction")
         if last_bad >= cycles_run - 1:
             last_bad = cycles_run + 1
         worst = max(worst, last_bad)
-    return worst
+    return worst, first_vea
 
 
 def bias_settle(wave, threshold=2.5, band=0.01):
@@ -253,17 +341,31 @@ def main(argv):
         release = crossing_time(wave["time"], en, level, rising=True, after=skip_start)
         if release is None:
             raise MeasureError("en never rises after the skip")
-        value, settled = reverse_figure(wave, release)
-        if settled:
-            print(f"q_ratio_pct = {value:.4g}")
+        result = reverse_figure(wave, skip_start, release)
+        for side, figures in result.sides.items():
+            print(f"q_first_after_{side}_pct = {figures['first_after']:.4g}")
+            print(f"q_worst_before_{side}_pct = {figures['worst_before']:.4g}")
+            print(f"vea_trend_{side}_mv = {figures['trend'] * 1e3:.4g}")
+            print(f"vea_spread_{side}_mv = {figures['spread'] * 1e3:.4g}")
+            print(f"updates_before_{side} = {figures['updates']}")
+        if result.settled:
+            print(f"q_ratio_pct = {result.ratio:.4g}")
         else:
-            print("vea had not settled before the skip, so the row gets no value")
-            print(f"q_ratio_unsettled_pct = {value:.4g}")
+            print("vea trend over the last ten updates reached 10 mV, so the row gets no value")
+            print(f"q_ratio_unsettled_pct = {result.ratio:.4g}")
     elif kind == "offset_loop":
-        counts = [lock_cycles(read_wave(os.path.join(folder, name))) for name in ("wave_rest.txt", "wave_full.txt")]
-        print(f"lock_cycles_rest = {counts[0]}")
-        print(f"lock_cycles_full = {counts[1]}")
-        print(f"lock_cycles = {max(counts)}")
+        worst = 0
+        for start in ("zero", "full"):
+            wave = read_wave(os.path.join(folder, f"wave_{start}.txt"))
+            release = crossing_time(wave["time"], column(wave, "v(pre_on)"), 0.5, rising=False)
+            if release is None:
+                raise MeasureError("the test fixture is never released")
+            cycles, first_vea = lock_cycles(wave, release)
+            print(f"lock_cycles_{start} = {cycles}")
+            for side, value in first_vea.items():
+                print(f"vea_first_{side}_{start} = {value:.4g}")
+            worst = max(worst, cycles)
+        print(f"lock_cycles = {worst}")
     elif kind == "bias_start":
         wave = read_wave(os.path.join(folder, "wave.txt"))
         print(f"settle_us = {bias_settle(wave) * 1e6:.4g}")

@@ -1,7 +1,8 @@
-offset_loop: lock of both offset loops from no offset and from the full 150 mV offset, loop held off
-.param vpk=2.3 iload=10e-3 vstart=3.3 regen=0 tlink=0 pstart=0.9 nstart=3.3
+offset_loop: lock of both offset loops from each end of the offset range, loop held off
+.param vpk=2.3 iload=10e-3 vstart=3.3 regen=0 tlink=3u pstart=0.9 nstart=3.3
 .include link.inc
 .include conditions.inc
+.include precharge.inc
 .include ../spice/skodoubler.spice
 
 xdut ac vmid vout vss en reg_en pgood skodoubler
@@ -9,22 +10,24 @@ ven en_src 0 {vdd}
 ren en_src en 10k
 iload vout_pin 0 {iload}
 
-* start biased, with pgood high, so the offset loops begin where the ic puts them
-.ic v(pgood)={vstart} v(xdut.xsup.pgood_n)=0 v(xdut.xsup.schmitt_out)={vstart} v(xdut.xsup.detect)=0
-.ic v(xdut.vea_p)={pstart} v(xdut.vea_n)={nstart}
+* offset voltages held at their start by the fixture until the link starts
+vpstart pstart_src 0 {pstart}
+spstart pstart_src xdut.vea_p pre_on 0 fixture_switch
+vnstart nstart_src 0 {nstart}
+snstart nstart_src xdut.vea_n pre_on 0 fixture_switch
 
-.save i(lpk_ac) v(vout) v(xdut.gp) v(xdut.gn) v(xdut.lim_p) v(xdut.lim_n)
-.tran 1n 14.75u uic
+.save v(pre_on) i(lpk_ac) v(vout) v(vss) v(xdut.gp) v(xdut.gn) v(xdut.vea_p) v(xdut.vea_n) v(xdut.lim_p) v(xdut.lim_n)
+.tran 1n {tlink+14.75u} uic
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wave_rest.txt i(lpk_ac) v(vout) v(xdut.gp) v(xdut.gn) v(xdut.lim_p) v(xdut.lim_n)
+wrdata wave_zero.txt v(pre_on) i(lpk_ac) v(vout) v(vss) v(xdut.gp) v(xdut.gn) v(xdut.vea_p) v(xdut.vea_n) v(xdut.lim_p) v(xdut.lim_n)
 alterparam pstart=1.55
 alterparam nstart=0.5
 reset
 run
-wrdata wave_full.txt i(lpk_ac) v(vout) v(xdut.gp) v(xdut.gn) v(xdut.lim_p) v(xdut.lim_n)
-rusage time
+wrdata wave_full.txt v(pre_on) i(lpk_ac) v(vout) v(vss) v(xdut.gp) v(xdut.gn) v(xdut.vea_p) v(xdut.vea_n) v(xdut.lim_p) v(xdut.lim_n)
+rusage everything
 .endc
 .end

@@ -21,6 +21,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vout_probe) v(pgood) v(xdut.ref_ok)
 meas tran vout_peak max v(vout_probe)
-rusage time
+rusage everything
 .endc
 .end

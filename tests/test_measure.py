@@ -55,16 +55,31 @@ def test_startup_prints_settle_and_ref_ok(tmp_path):
 
 # reverse charge after a skip
 
+def skip_and_release(wave):
+    skip = measure.crossing_time(wave["time"], wave["v(en)"], 1.65, rising=False)
+    release = measure.crossing_time(wave["time"], wave["v(en)"], 1.65, rising=True, after=skip)
+    return skip, release
+
+
 def test_reverse_takes_the_worse_switch_either_way():
     for name in ("reverse_p5_n12.txt", "reverse_p12_n5.txt"):
         wave = case(name)
-        skip = measure.crossing_time(wave["time"], wave["v(en)"], 1.65, rising=False)
-        release = measure.crossing_time(wave["time"], wave["v(en)"], 1.65, rising=True, after=skip)
+        skip, release = skip_and_release(wave)
         assert skip == pytest.approx(27 / 6.78e6, abs=1e-9)
         assert release == pytest.approx(41 / 6.78e6, abs=1e-9)
-        value, settled = measure.reverse_figure(wave, release)
-        assert settled
-        assert value == pytest.approx(12.0, rel=0.01)
+        result = measure.reverse_figure(wave, skip, release)
+        assert result.settled
+        assert result.ratio == pytest.approx(12.0, rel=0.01)
+
+
+def test_reverse_takes_the_worse_of_before_and_after_either_way():
+    for name in ("reverse_before_p9.txt", "reverse_after_p9.txt"):
+        wave = case(name)
+        result = measure.reverse_figure(wave, *skip_and_release(wave))
+        assert result.ratio == pytest.approx(9.0, rel=0.01)
+    before = measure.reverse_figure(case("reverse_before_p9.txt"), *skip_and_release(case("reverse_before_p9.txt")))
+    assert before.sides["p"]["worst_before"] == pytest.approx(9.0, rel=0.01)
+    assert before.sides["p"]["first_after"] == pytest.approx(3.0, rel=0.01)
 
 
 def test_reverse_sign_of_each_switch():
@@ -79,27 +94,55 @@ def test_reverse_sign_of_each_switch():
     assert reverse_n == pytest.approx(0.04e-9, rel=0.01)
 
 
-def test_reverse_gives_no_value_before_vea_settles():
-    wave = case("reverse_unsettled.txt")
-    release = measure.crossing_time(wave["time"], wave["v(en)"], 1.65, rising=True, after=1e-6)
-    value, settled = measure.reverse_figure(wave, release)
-    assert not settled
-    assert value == pytest.approx(12.0, rel=0.01)
+def test_trend_of_a_known_ramp():
+    assert measure.trend([index * 1e-3 for index in range(10)]) == pytest.approx(10e-3)
+    assert measure.trend([-index * 1e-3 for index in range(10)]) == pytest.approx(-10e-3)
+    assert measure.trend([1.5] * 10) == pytest.approx(0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.trend([1.5])
+
+
+def test_reverse_gives_no_value_while_vea_drifts_either_way():
+    for name in ("reverse_unsettled.txt", "reverse_drifting_down.txt"):
+        wave = case(name)
+        result = measure.reverse_figure(wave, *skip_and_release(wave))
+        assert not result.settled
+        assert abs(result.sides["p"]["trend"]) == pytest.approx(20e-3, rel=0.01)
+        assert result.ratio == pytest.approx(12.0, rel=0.01)
+
+
+def test_reverse_accepts_a_slow_trend():
+    wave = case("reverse_slow_trend.txt")
+    result = measure.reverse_figure(wave, *skip_and_release(wave))
+    assert result.settled
+    assert result.sides["p"]["trend"] == pytest.approx(5e-3, rel=0.01)
+    assert result.sides["p"]["spread"] == pytest.approx(4.5e-3, rel=0.01)
+
+
+def test_vea_is_read_before_turn_on_against_the_die_ground():
+    wave = case("reverse_ringing.txt")
+    result = measure.reverse_figure(wave, *skip_and_release(wave))
+    assert result.settled
+    assert result.sides["p"]["spread"] == pytest.approx(0.0, abs=1e-6)
+    readings = measure.vea_readings(wave, measure.conductions(wave, "p")[:3], "p")
+    assert readings == pytest.approx([1.5, 1.5, 1.5], abs=1e-6)
 
 
 def test_reverse_skips_a_limited_conduction():
     wave = case("reverse_limited.txt")
-    release = measure.crossing_time(wave["time"], wave["v(en)"], 1.65, rising=True, after=1e-6)
-    assert measure.reverse_figure(wave, release)[0] == pytest.approx(5.0, rel=0.01)
+    result = measure.reverse_figure(wave, *skip_and_release(wave))
+    assert result.ratio == pytest.approx(5.0, rel=0.01)
 
 
-def test_reverse_release_is_after_the_skip(tmp_path):
+def test_reverse_prints_every_term(tmp_path):
     with open(os.path.join(CASES, "reverse_p5_n12.txt")) as source:
-        text = source.read()
-    (tmp_path / "wave.txt").write_text(text)
+        (tmp_path / "wave.txt").write_text(source.read())
     result = run_measure("reverse", str(tmp_path))
     assert result.returncode == 0
     assert "q_ratio_pct = 12" in result.stdout
+    assert "q_first_after_p_pct = 5" in result.stdout
+    assert "q_worst_before_n_pct = 2" in result.stdout
+    assert "updates_before_p = 27" in result.stdout
 
 
 def test_reverse_prints_no_row_value_when_unsettled(tmp_path):
@@ -108,22 +151,55 @@ def test_reverse_prints_no_row_value_when_unsettled(tmp_path):
     result = run_measure("reverse", str(tmp_path))
     assert result.returncode == 0
     assert "q_ratio_pct" not in result.stdout.replace("q_ratio_unsettled_pct", "")
+    assert "q_ratio_unsettled_pct = 12" in result.stdout
+
+
+def test_reverse_without_the_die_ground_fails(tmp_path):
+    lines = open(os.path.join(CASES, "reverse_p5_n12.txt")).read().splitlines()
+    header = lines[1].split()
+    keep = [index for index, name in enumerate(header) if name != "v(vss)"]
+    text = [lines[0]] + [" ".join(line.split()[index] for index in keep) for line in lines[1:]]
+    (tmp_path / "wave.txt").write_text("\n".join(text) + "\n")
+    result = run_measure("reverse", str(tmp_path))
+    assert result.returncode != 0
+    assert "q_ratio" not in result.stdout
 
 
 # offset loop lock
 
 def test_lock_cycles_takes_the_later_switch_either_way():
-    assert measure.lock_cycles(case("lock_p7_n12.txt")) == 12
-    assert measure.lock_cycles(case("lock_p12_n7.txt")) == 12
+    assert measure.lock_cycles(case("lock_p7_n12.txt"), 5e-9)[0] == 12
+    assert measure.lock_cycles(case("lock_p12_n7.txt"), 5e-9)[0] == 12
 
 
-def test_offset_loop_takes_the_worse_start(tmp_path):
-    for source, target in (("lock_p7_n12.txt", "wave_rest.txt"), ("lock_p12_n7.txt", "wave_full.txt")):
-        with open(os.path.join(CASES, source)) as handle:
-            (tmp_path / target).write_text(handle.read())
+def test_lock_cycles_count_from_the_fixture_release():
+    # the same waveform counted from two cycles later locks two cycles sooner
+    assert measure.lock_cycles(case("lock_p7_n12.txt"), 5e-9 + 2 / 6.78e6)[0] == 10
+
+
+def test_lock_reads_vea_at_the_first_conduction():
+    _, first = measure.lock_cycles(case("lock_p7_n12.txt"), 5e-9)
+    assert first["p"] == pytest.approx(1.5, abs=1e-6)
+    assert first["n"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_offset_loop_takes_the_worse_start_either_way(tmp_path):
+    for order in (("lock_p7_n12.txt", "lock_p12_n7.txt"), ("lock_p12_n7.txt", "lock_p7_n12.txt")):
+        for source, target in zip(order, ("wave_zero.txt", "wave_full.txt")):
+            with open(os.path.join(CASES, source)) as handle:
+                (tmp_path / target).write_text(handle.read())
+        result = run_measure("offset_loop", str(tmp_path))
+        assert result.returncode == 0
+        assert "lock_cycles = 12" in result.stdout
+        assert "vea_first_n_full = 1" in result.stdout
+
+
+def test_offset_loop_with_one_start_missing_fails(tmp_path):
+    with open(os.path.join(CASES, "lock_p7_n12.txt")) as handle:
+        (tmp_path / "wave_zero.txt").write_text(handle.read())
     result = run_measure("offset_loop", str(tmp_path))
-    assert result.returncode == 0
-    assert "lock_cycles = 12" in result.stdout
+    assert result.returncode != 0
+    assert "lock_cycles =" not in result.stdout
 
 
 # bias start-up

@@ -44,11 +44,16 @@ def conduction_current(offset, forward, reverse_share):
     return 0.0
 
 
-def rectifier(name, p_share, n_share, settled=True, limited_first=False, cycles=45, bad_p=0, bad_n=0):
-    """Gates, current, vea, limit flags and en of a regulated run with a skip of cycles 27 to 40.
+def rectifier(name, p_share, n_share, vea_step=0.0, limited_first=False, cycles=45, bad_p=0, bad_n=0,
+               before_p=None, ringing=False):
+    """Gates, current, vea, limit flags, en and the die's vss of a regulated run with a skip of cycles 27 to 40.
 
     Each conduction carries 0.1 A for 20 ns and then a reverse current for 10 ns, so the
     reverse charge is the given share of the forward charge. The gate is on for those 30 ns.
+    vea_p steps by vea_step after every p conduction before the skip; before_p gives the p
+    share of cycle 25 instead. With ringing, the die's vss jumps by 0.4 V for 10 ns after each
+    turn-off and vea rides on it, and vea_p also jumps by 0.3 V while the switch conducts, so
+    only a reading taken just before turn-on against the die's vss sees the held value.
     Rows are written just before and just after every edge, so the signals are exact steps.
     """
 
@@ -59,6 +64,8 @@ def rectifier(name, p_share, n_share, settled=True, limited_first=False, cycles=
         after = cycle >= SKIP_END
         share_p = p_share if after else (0.5 if cycle < bad_p else 0.02)
         share_n = n_share if after else (0.5 if cycle < bad_n else 0.02)
+        if before_p is not None and cycle == 25:
+            share_p = before_p
         p_on = 20e-9 <= phase < 50e-9 and not skip
         n_on = 90e-9 <= phase < 120e-9 and not skip
         current = 0.0
@@ -66,24 +73,36 @@ def rectifier(name, p_share, n_share, settled=True, limited_first=False, cycles=
             current = conduction_current(phase - 20e-9, 0.1, share_p)
         if n_on:
             current = -conduction_current(phase - 90e-9, 0.1, share_n)
-        gp = 0.0 if p_on else 3.3
-        gn = 3.3 if n_on else 0.0
-        vea_p = 1.5 if settled else 1.0 + 0.1 * time / 1e-6
+        ground = 0.0
+        if ringing and (50e-9 <= phase < 60e-9 or 120e-9 <= phase < 130e-9) and not skip:
+            ground = 0.4
+        if cycle >= SKIP_FIRST:
+            updates = SKIP_FIRST
+        elif phase >= 50e-9:
+            updates = cycle + 1
+        else:
+            updates = cycle
+        vea_p = 1.5 + vea_step * updates + ground
+        if ringing and p_on:
+            vea_p += 0.3
+        gp = ground + (0.0 if p_on else 3.3)
+        gn = ground + (3.3 if n_on else 0.0)
         first_after = cycle == SKIP_END
         lim_p = 3.3 if (limited_first and first_after and p_on) else 0.0
         en = 0.0 if skip or time < 5e-9 else 3.3
-        return (time, current, 3.3, gp, gn, vea_p, 1.0, lim_p, 0.0, en)
+        pre_on = 1.0 if time < 5e-9 else 0.0
+        return (time, current, 3.3 + ground, ground, gp, gn, vea_p, 1.0 + ground, lim_p, 0.0, en, pre_on)
 
     edges = {0.0, 5e-9}
     for cycle in range(cycles):
-        for offset in (0.0, 20e-9, 40e-9, 50e-9, 90e-9, 110e-9, 120e-9):
+        for offset in (0.0, 20e-9, 40e-9, 50e-9, 60e-9, 90e-9, 110e-9, 120e-9, 130e-9):
             edges.add(cycle * PERIOD + offset)
     times = []
     for edge in sorted(edges):
         times.extend([edge - 1e-12, edge + 1e-12] if edge > 0 else [0.0])
     times.append(cycles * PERIOD)
-    write(name, ["time", "i(lpk_ac)", "v(vout)", "v(xdut.gp)", "v(xdut.gn)", "v(xdut.vea_p)",
-                 "v(xdut.vea_n)", "v(xdut.lim_p)", "v(xdut.lim_n)", "v(en)"], [values(t) for t in times])
+    write(name, ["time", "i(lpk_ac)", "v(vout)", "v(vss)", "v(xdut.gp)", "v(xdut.gn)", "v(xdut.vea_p)",
+                 "v(xdut.vea_n)", "v(xdut.lim_p)", "v(xdut.lim_n)", "v(en)", "v(pre_on)"], [values(t) for t in times])
 
 
 def bias():
@@ -106,7 +125,12 @@ if __name__ == "__main__":
     startup()
     rectifier("reverse_p5_n12.txt", 0.05, 0.12)
     rectifier("reverse_p12_n5.txt", 0.12, 0.05)
-    rectifier("reverse_unsettled.txt", 0.05, 0.12, settled=False)
+    rectifier("reverse_unsettled.txt", 0.05, 0.12, vea_step=2e-3)
+    rectifier("reverse_drifting_down.txt", 0.05, 0.12, vea_step=-2e-3)
+    rectifier("reverse_slow_trend.txt", 0.05, 0.12, vea_step=0.5e-3)
+    rectifier("reverse_before_p9.txt", 0.03, 0.03, before_p=0.09)
+    rectifier("reverse_after_p9.txt", 0.09, 0.03)
+    rectifier("reverse_ringing.txt", 0.05, 0.05, ringing=True)
     rectifier("reverse_limited.txt", 0.05, 0.05, limited_first=True)
     rectifier("lock_p7_n12.txt", 0.02, 0.02, cycles=25, bad_p=7, bad_n=12)
     rectifier("lock_p12_n7.txt", 0.02, 0.02, cycles=25, bad_p=12, bad_n=7)
