@@ -4,10 +4,11 @@ xbias vout ibias vss bias
 xref vout ibias vref ref_ok vss bandgap
 xsup vout pgood ov vss startup
 
-* skip loop
+* skip and balance loop
 xskip vout vref skip_req ibias vss skip_cmp
+xbal vout vmid mid_lo mid_hi ibias vss bal_cmp
 xzcd ac vmid zc ibias vout vss zcd
-xlogic zc skip_req pgood ref_ok ov en reg_en act_p act_n vout vss logic
+xlogic zc skip_req pgood ref_ok ov en reg_en mid_lo mid_hi act_p act_n vout vss logic
 
 * p-side active diode
 xswp ac vout gp nw pgood vss switch_p
