@@ -16,8 +16,8 @@ xrfilter vmid vmid_f vss sky130_fd_pr__res_high_po w=0.35 l=40  $ 40 kohm
 xcfilter vmid_f vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 100 fF
 
 * hysteresis switches
-xswlo top lo_out_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ ron a tenth of the segment
-xswhi bottom mid_hi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ ron a tenth of the segment
+xswlo top lo_out_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ ron well under the 26 kohm segment
+xswhi bottom mid_hi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ ron well under the 26 kohm segment
 
 * low comparator, vmid_f below tap_lo
 * the cross pair is weaker than the diodes, so stage one has gain but no hysteresis of its own

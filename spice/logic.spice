@@ -45,7 +45,7 @@ xn a on b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 xp a on_n b vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2:1 to match the nmos
 .ends
 
-* a tenth of the pass gate's strength, so a write never waits on it
+* about a tenth of the pass gate's strength, so the pass gate overrides it on every write
 .subckt logic_keeper a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, overdriven by the pass gate
 xn y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, overdriven by the pass gate

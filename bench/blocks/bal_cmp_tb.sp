@@ -33,9 +33,9 @@ rmid midring4 vmid 100
 
 xdut vout vmid mid_lo mid_hi ibias 0 bal_cmp
 
-* logic load, one gate each
-xloadlo mid_lo load_lo vout 0 gate_inv
-xloadhi mid_hi load_hi vout 0 gate_inv
+* logic load, one nor input each
+xloadlo mid_lo 0 load_lo vout 0 gate_nor2
+xloadhi mid_hi 0 load_hi vout 0 gate_nor2
 
 .control
 save v(vout) v(vmid) v(offset) v(mid_lo) v(mid_hi) v(xdut.vmid_f) i(vsup)
