@@ -25,25 +25,8 @@ xo1 o1 vea vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.
 xo2 s1 offen_n o1 vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ steering switch, minimum drop
 xo3 vss offen o1 vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xo2
 
-* six fingers of the switch's length in series keep the replica's ron on the switch's own curve
-xrep1 z gn z1 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ with xrep2 to xrep6 sets a static trip near 150 mA, so the delayed trip lands below 200 mA
-xrep2 z1 gn z2 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xrep1
-xrep3 z2 gn z3 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xrep1
-xrep4 z3 gn z4 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xrep1
-xrep5 z4 gn z5 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xrep1
-xrep6 z5 gn ac pw sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as xrep1
-xlz z pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 5 uA, with xm3's 10 uA the 15 uA through the replica
-xm3 dl cgl z pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ limit pair, l=1 for matching at 10 uA
-xm4 cgl cgl vss pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xm3
-xl3 dl pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA, for a fast trip
-xl4 cgl pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xl3
-
-* decisions
+* request
 xr1 d1 req vout vss gate_inv wn=4 wp=1  $ trips low, so d1 swings less
-xr2 req req_n vout vss gate_inv
-xt1 dl trip vout vss gate_inv
-xt2 trip trip_n vout vss gate_inv
-xpg pgood pgood_n vout vss gate_inv
 
 * switch sensed on, and the delayed offset enable that blanks the turn-on
 xg1 gn gon_n vout vss gate_inv wn=1 wp=4
@@ -51,35 +34,61 @@ xg2 gon_n offen vout vss gate_inv wn=0.5 wp=0.5
 xcd offen vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 130 fF for about 5 ns of blanking
 xg3 offen offen_n vout vss gate_inv
 
-* conduction latch, reset wins
-xs1 req en done_n s_n vout vss gate_nand3
-xs2 s_n set vout vss gate_inv
-xs3 req_n offen late vout vss gate_nand2
-xs4 late trip_n en rst vout vss gate_nand3
-xq1 rst qb q vout vss gate_nor2
-xq2 set q qb vout vss gate_nor2
+* replica of the switch, drain held at vss by a common-gate loop
+* three fingers of the switch's length in series keep the replica's ron on the switch's own curve
+xrep1 rd gn z1 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ with xrep2 and xrep3, 1/4800 of the switch
+xrep2 z1 gn z2 pw sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ as xrep1
+xrep3 z2 gn ac pw sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ as xrep1
+xhd hr hr vss pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ reference of the holding loop, l=1 against offset
+xha hm hr rd pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xhd
+xhb hr pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA, long rather than narrow so it holds over corners
+xhm hm hm vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=2 against the drain swing of xhn
+xhn hg hm vout vout sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=4 ad=1.16 as=1.16 pd=10.3 ps=10.3  $ four fingers of xhm
+xhp hg hr vss pw sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3  $ four fingers of xhd, 4 uA, so the mirror gains four for a fast start
+xhs hg done_n hr pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, parks hg at the diode level between conductions
+xhr rd done_n vss pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks rd at vss, so the loop starts live
+xhc qi hg rd pw sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small, so the parked loop draws only a few uA
+
+* charge integrator, cleared until the conduction starts and held to the end of the half-cycle
+* xrq adds the replica current times the decision delay, so the charge that flows while the latch and driver react is counted ahead
+xrq qc qi vss sky130_fd_pr__res_high_po w=0.35 l=9.2  $ 9.2 kohm, with xci the 2.65 ns from the threshold to the end of the turn-off ramp
+xci vss qc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=41.2 l=2.5 nf=8 ad=6 as=6 pd=48 ps=48  $ 0.3 pF of gate in inversion, which holds over corners where a mim cap moves 12%
+xclr qi done vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
+xth qi lim vout vss gate_inv
+xtk qi lim vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, snaps the decision and holds lim to the end of the half-cycle
+xtn lim trip_n vout vss gate_inv
+
+* conduction latch
+xsa qb req sa vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ set stack
+xsb sa en sb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xsa
+xsc sb done_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xsa
+xre qb en vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reset while disabled
+xrt qb trip_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reset at the charge bound
+xrz1 rz offen_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ reset at zero current, after the blanking
+xrz2 qb req rz vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xrz1
+xq qb q vout vss gate_inv wn=4 wp=8
+xqk qb q vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper
+xqkn qb q vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper
 
 * one conduction per half-cycle, which for this side ends at the rising crossing
-xd0 offen_n q dset vout vss gate_nor2
-xd1 zc done_n done vout vss gate_nor2
-xd2 dset done done_n vout vss gate_nor2
-
-* current-limit flag, held to the end of the half-cycle
-xk1 zc limb lim vout vss gate_nor2
-xk2 trip lim limb vout vss gate_nor2
+xdz done zc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears while ac is above vmid
+xdq done qb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ set by the conduction
+xdi done done_n vout vss gate_inv
+xdk done done_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper
+xdkn done done_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper
 
 * gate driver, pull-down level pw, released while pgood is low
-xup1 qb upb vout vss gate_inv wn=2 wp=4
-xup2 upb up_n vout vss gate_inv wn=20 wp=40
-xdn1 q pgood_n dnx vout vss gate_nor2
-xdn2 dnx dnxb vout vss gate_inv
-xdn3 dnxb dn vout pw gate_inv wn=20 wp=40
+xup q up_n vout vss gate_inv wn=20 wp=40
+xpg pgood pgood_n vout vss gate_inv
+xdn1 dm q vout vout sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=17.4 as=17.4 pd=123.5 ps=123.5  $ nor of q and pgood_n, as strong as a 20/40 inverter
+xdn2 dn pgood_n dm vout sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=17.4 as=17.4 pd=123.5 ps=123.5  $ as xdn1
+xdn3 dn q pw pw sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as xdn1
+xdn4 dn pgood_n pw pw sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as xdn1
 xdrp gn up_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6  $ charges 3 pF in about 1 ns
 xdrn gn dn pw pw sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9  $ about 2 ns turn-off edge
 
-* well held at vss while switching, released in a skip or after a limit trip
-xw1 en limb wt_n vout vss gate_nand2
-xw2 wt_n wt_pw vout pw gate_inv
+* well held at vss while switching, released in a skip or after the charge bound
+xw1 en_n lim wt_pw vout pw gate_nor2
 xwtie pw wt_pw vss pw sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8  $ carries the turn-off charge of the gate from vss
 
 * wire estimates

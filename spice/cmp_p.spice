@@ -1,8 +1,7 @@
 .subckt cmp_p ac vout gp nw vea act pgood lim zc ibias vss
 * sensing enable and input ties
-xen1 act pgood en_n vout vss gate_nand2
-xen2 en_n en vout vss gate_inv
-xen3 en en_nw nw vss gate_inv
+xen1 act pgood en_nw nw vss gate_nand2
+xen2 en_nw en vout vss gate_inv
 xin ac en_nw s0 nw sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ series input switch, off level nw
 xtie s0 en vout nw sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ ties the input to vout while disabled
 
@@ -21,24 +20,9 @@ xo1 o1 vea vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 xo2 s1 offen o1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ steering switch, minimum drop
 xo3 vout offen_n o1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xo2
 
-* four fingers of the switch's length in series keep the replica's ron on the switch's own curve
-xrep1 ac gp z1 nw sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ with xrep2 to xrep4 sets a static trip near 150 mA, so the delayed trip lands below 200 mA
-xrep2 z1 gp z2 nw sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ as xrep1
-xrep3 z2 gp z3 nw sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ as xrep1
-xrep4 z3 gp z nw sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ as xrep1
-xlz z ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA, with xm3's 10 uA the 15 uA through the replica
-xm3 dl cgl z nw sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ limit pair, l=1 for matching at 10 uA
-xm4 cgl cgl vout nw sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ as xm3
-xl3 dl ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA, for a fast trip
-xl4 cgl ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xl3
-
-* decisions
+* request
 xr1 d1 req_n vout vss gate_inv wn=0.5 wp=4  $ trips high, so d1 swings less
 xr2 req_n req vout vss gate_inv
-xt1 dl trip_n vout vss gate_inv
-xt2 trip_n trip vout vss gate_inv
-xz1 zc zc_n vout vss gate_inv
-xpg pgood pgood_n vout vss gate_inv
 
 * switch sensed on, and the delayed offset enable that blanks the turn-on
 xg1 gp gon vout vss gate_inv wn=2 wp=1
@@ -46,35 +30,62 @@ xg2 gon offen_n vout vss gate_inv wn=0.5 wp=0.5
 xcd offen_n vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 130 fF for about 5 ns of blanking
 xg3 offen_n offen vout vss gate_inv
 
-* conduction latch, reset wins
-xs1 req en done_n s_n vout vss gate_nand3
-xs2 s_n set vout vss gate_inv
-xs3 req_n offen late vout vss gate_nand2
-xs4 late trip_n en rst vout vss gate_nand3
-xq1 rst qb q vout vss gate_nor2
-xq2 set q qb vout vss gate_nor2
+* replica of the switch, drain held at vout by a common-gate loop
+* four fingers of the switch's length in series keep the replica's ron on the switch's own curve
+xrep1 ac gp z1 nw sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ with xrep2 to xrep4, 1/4800 of the switch
+xrep2 z1 gp z2 nw sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ as xrep1
+xrep3 z2 gp z3 nw sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ as xrep1
+xrep4 z3 gp rd nw sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ as xrep1
+xhd hr hr vout nw sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ reference of the holding loop, l=1 against offset
+xha hm hr rd nw sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xhd
+xhb hr ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA
+xhm hm hm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=2 against the drain swing of xhn
+xhn hg hm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=4 ad=1.16 as=1.16 pd=10.3 ps=10.3  $ four fingers of xhm
+xhp hg hr vout nw sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3  $ four fingers of xhd, 4 uA, so the mirror gains four for a fast start
+xhs hg done hr nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, parks hg at the diode level between conductions
+xhr rd done vout nw sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ parks rd at vout, so the loop starts live
+xhc qi hg rd nw sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small, so the parked loop draws only a few uA
+
+* charge integrator, cleared until the conduction starts and held to the end of the half-cycle
+* xrq adds the replica current times the decision delay, so the charge that flows while the latch and driver react is counted ahead
+xrq qi qc vss sky130_fd_pr__res_high_po w=0.35 l=8.7  $ 8.7 kohm, with xci the 2.65 ns from the threshold to the end of the turn-off ramp
+xci vout qc vout vout sky130_fd_pr__pfet_g5v0d10v5 w=44 l=2.5 nf=8 ad=6.4 as=6.4 pd=52 ps=52  $ 0.32 pF of gate in inversion, which holds over corners where a mim cap moves 12%
+xclr qi done_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
+xth qi trip_n vout vss gate_inv
+xtk qi trip_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, snaps the decision and holds lim to the end of the half-cycle
+xlim trip_n lim vout vss gate_inv
+
+* conduction latch
+xsa qb req sa vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ set stack
+xsb sa en sb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xsa
+xsc sb done_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xsa
+xre qb en vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reset while disabled
+xrt qb trip_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reset at the charge bound
+xrz1 rz offen_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ reset at zero current, after the blanking
+xrz2 qb req rz vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xrz1
+xq qb q vout vss gate_inv
+xqk qb q vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper
+xqkn qb q vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper
 
 * one conduction per half-cycle
-xd0 offen_n q dset vout vss gate_nor2
-xd1 zc_n done_n done vout vss gate_nor2
-xd2 dset done done_n vout vss gate_nor2
-
-* current-limit flag, held to the end of the half-cycle
-xk1 zc_n limb lim vout vss gate_nor2
-xk2 trip lim limb vout vss gate_nor2
+xdz done_n zc vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears while ac is below vmid
+xdq done_n q vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ set by the conduction
+xdi done_n done vout vss gate_inv
+xdk done_n done vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper
+xdkn done_n done vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper
 
 * gate driver, pull-up level nw, released while pgood is low
-xdn1 q dnb vout vss gate_inv wn=2 wp=4
+xdn1 q dnb vout vss gate_inv wn=4 wp=8
 xdn2 dnb dn vout vss gate_inv wn=20 wp=40
-xup1 q pgood_n upx vout vss gate_nor2
-xup2 upx up_n nw vss gate_inv wn=20 wp=40
+xup1 up_n dnb nw nw sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=8.7 as=8.7 pd=61.74 ps=61.74  $ nand of dnb and pgood, as strong as a 20/40 inverter
+xup2 up_n pgood nw nw sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=8.7 as=8.7 pd=61.74 ps=61.74  $ as xup1
+xup3 up_n dnb upm vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=8.7 as=8.7 pd=61.74 ps=61.74  $ as xup1
+xup4 upm pgood vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=8.7 as=8.7 pd=61.74 ps=61.74  $ as xup1
 xdrn gp dn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8  $ discharges 8 pF in about 1 ns
 xdrp gp up_n nw nw sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6  $ about 2 ns turn-off edge
 
-* well held at vout while switching, released in a skip or after a limit trip
-xw1 en limb wt_n vout vss gate_nand2
-xw2 wt_n wt vout vss gate_inv
-xw3 wt wt_nw nw vss gate_inv
+* well held at vout while switching, released in a skip or after the charge bound
+xw1 en trip_n wt_nw nw vss gate_nand2
 xwtie nw wt_nw vout nw sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6  $ carries the 26 pC of each turn-off edge from vout
 
 * wire estimates
