@@ -16,8 +16,12 @@ xl1 d1 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=10 ad=0.58 as=0.58 p
 xl2 cg ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA
 
 * offset current, steered into the input once the switch is on
-* xo1 conducts all the time, so its channel charge, and with it vea, is not disturbed by the steering
-xo1 o1 vea vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0 to 10 uA, 150 mV of offset, as vea goes from 0.9 to 1.55 V
+* vea, held against vout, sets the current of a degenerated pmos, so the offset is linear in vout - vea and
+* does not move with vout. the mirror conducts all the time, so the steering does not disturb vea.
+xov om vea ovs ovs sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ own n-well, wide so its 1/gm is small against xrd
+xrd vout ovs vss sky130_fd_pr__res_high_po w=0.35 l=80  $ 80 kohm, 0.3 mV of offset per mV of vea at every corner
+xom om om vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror input
+xo1 o1 om vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice xom, 0 to 10 uA or 150 mV of offset
 xo2 s1 offen o1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ steering switch, minimum drop
 xo3 vout offen_n o1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xo2
 

@@ -1,44 +1,90 @@
 .subckt sh_p ac vout nw gp vea act lim pgood ibias vss
 * track while the switch conducts, hold from the start of the turn-off edge
-xk1 gp trk vout vss gate_inv wn=4 wp=1
+xk1 gp trk vout vss gate_inv wn=8 wp=1  $ trips near 0.8 V, at the very start of the edge
 xk2 trk trk_n vout vss gate_inv
-xk3 trk smp_g nw vss gate_inv
-xsmp ac smp_g smp nw sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um settles 0.5 pF within the conduction
-xcs smp vout sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, kT/C noise under 0.1 mV
+xk3 trk smp_g nw vss gate_inv wn=2 wp=8  $ opens xsmp within 0.1 ns
+xk4 smp_g dum_g nw vss gate_inv
+xsmp ac smp_g smp nw sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 0.7 ns with xcs, filters the ac kick of the edge
+xdum smp dum_g smp nw sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ half of xsmp takes back its channel charge
+xcs smp vout sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF, kT/C noise 0.13 mV
 
 * sample tied to vout during a skip and after a limited conduction
 xa1 act act_n vout vss gate_inv
-xa2 act_n lim tie_g vout vss gate_nor2
-xtie smp tie_g vout nw sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum, only discharges 0.5 pF
+xa2 act_n lim keep vout vss gate_nor2
+xtie smp keep vout nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, only discharges 0.25 pF
 
-* two-vgs level shift of sample and vout, so the amplifier output reaches down to the offset threshold
-xf1 vout smp f1a vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ large, follower mismatch is an offset of the loop
-xf2 vout vout f2a vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ large, follower mismatch is an offset of the loop
-xd1 f1a f1a f1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as xf1
-xd2 f2a f2a f2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as xf1
-xfb1 f1 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA
-xfb2 f2 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA
+* sample onto the amplifier input from 3 ns into the hold to the end of the update
+* the input is held at its bias, and xcc at vout, while the switch conducts, so the conduction's
+* swing never reaches the amplifier and its output stays parked. the input floats from the start of the hold.
+xa3 hold keep end_dn xfer_n vout vss gate_nand3
+xa4 xfer_n xfer vout vss gate_inv
+xa5 trk end_d rg_n vout vss gate_nor2
+xa6 rg_n rg vout vss gate_inv
+xxs x xfer_n smp nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, charges only xcc in series with the gate
+xxv x xfer vout nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xxs
+xcc x g1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF, passes 85% of the sample past the gate of xe1
+xrg g1 rg_n vb vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum charge onto g1
+xrgd g1 rg g1 vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ cancels part of the charge of xrg
 
-* five-transistor error amplifier
-xe1 eo f1 tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ large pair against mismatch
-xe2 ed f2 tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ as xe1
+* the same path from a copy of vout, held from the start of the hold, into the other input,
+* so the charge of the switches is common mode
+xtie2 ref2 trk_n vout nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xtie
+xcs2 ref2 vout sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ as xcs
+xxs2 x2 xfer_n ref2 nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xxs
+xxv2 x2 xfer vout nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xxs
+xcc2 x2 g2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ as xcc
+xrg2 g2 rg_n vb vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xrg
+xrgd2 g2 rg g2 vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xrgd
+xvb vb vb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ l=2, one pmos vgs below vout
+xvbn vb ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.5 uA
+
+* five-transistor error amplifier, eo rises with g1
+xe1 ed g1 tail vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide for gm near weak inversion
+xe2 eo g2 tail vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ as xe1
 xe3 ed ed vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ l=2 mirror load against offset
 xe4 eo ed vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xe3
-xet tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 uA
+xet tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 3 uA
 
-* update window: held sample, enabled half-cycle, no limit
-* the window opens a few ns after the hold starts, so a limit trip has set lim before it can pass a sample,
-* and closes as soon as tracking starts
+* unity-gain copy of vea that holds eo between updates
+xb1 bd vea btail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ offset only moves the 30 fF of eo
+xb2 park park btail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xb1
+xb3 bd bd vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ l=2 mirror
+xb4 park bd vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xb3
+xbt btail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA, the amplifier is balanced while parked
+
+* update pulse, from about 3 ns into the hold, after a limit trip has set lim, to about 20 ns later
 xh1 trk_n hold_b vout vss gate_inv wn=0.5 wp=0.5
 xch hold_b vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 75 fF, about 3 ns
 xh2 trk hold_b hold vout vss gate_nor2
-xw1 act hold lim_n win_n vout vss gate_nand3
-xw2 lim lim_n vout vss gate_inv
-xw3 win_n win vout vss gate_inv
-xout eo win vea vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, low leakage while vea is held
-xcomp vea vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF sets the loop gain per update
+xrt hold hd vss sky130_fd_pr__res_high_po w=0.35 l=265  $ 265 kohm, with xct sets the pulse length
+xct hd vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1 pF
+xtr hd trk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties xct within 1 ns, so a short conduction still gets the full pulse
+xt1 hd end_n vout vss gate_inv
+xt2 end_n end vout vss gate_inv
+xt3 end end_dn vout vss gate_inv
+xt4 end_dn end_d vout vss gate_inv
+xw1 lim lim_n vout vss gate_inv
+xw2 act hold lim_n open_n vout vss gate_nand3
+xw3 open_n end win vout vss gate_nor2
 
-* reset to the offset threshold while pgood is low
-xpg pgood pgood_n vout vss gate_inv
-xrst vea pgood_n ibias vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, resets 2 pF while pgood is low
+* amplifier to vea during the pulse and during reset, to the copy otherwise
+xr1 pgood rst vout vss gate_inv
+xu1 win rst upd_n vout vss gate_nor2
+xu2 upd_n upd vout vss gate_inv
+xup eo upd_n vea vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum charge into vea
+xud vea upd vea vout sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ half of xup takes back its channel charge
+xpk eo upd park vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
+xcomp vea vout sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5  $ 0.3 pF against vout, sets the update gain with the pulse
+
+* middle of the range while pgood is low, from a copy of the offset device at half its current
+xvr ref ref vrs vrs sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy of the comparator's offset device
+xrr vout vrs vss sky130_fd_pr__res_high_po w=0.35 l=80  $ copy of its degeneration
+xrn ref ibias ron vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2.5 uA, half the full offset current
+xre ron rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while pgood is high
+xrs eo pgood ref vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
+
+* wire estimates
+cwire_g1 g1 vss 5f
+cwire_g2 g2 vss 5f
+cwire_eo eo vss 10f
 .ends
