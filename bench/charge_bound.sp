@@ -59,6 +59,6 @@ let gate_n = v(gn) - v(vss)
 let lim_p = v(lim_p) - v(vss)
 let lim_n = v(lim_n) - v(vss)
 wrdata wave.txt i(vsense_p) i(vsense_n) vout_die gate_p gate_n lim_p lim_n
-rusage time
+rusage everything
 .endc
 .end
