@@ -107,14 +107,15 @@ def conductions(wave, side):
 
     The gate is read against the die's VSS and VOUT. The p switch conducts while its gate is
     below half of the supply, the n switch while its gate is above half of it. A window ends
-    when the gate has completed 90% of its off ramp.
+    when the gate has completed 90% of its off ramp. A gate that is already on when the run
+    starts has no turn-on edge, so that conduction is not counted.
     """
     time = wave["time"]
     vout = column(wave, "v(vout)")
     ground = die_ground(wave)
     gate = column(wave, "v(xdut.gp)" if side == "p" else "v(xdut.gn)")
     windows = []
-    state = "off"
+    state = "start"
     for index in range(len(time)):
         supply = vout[index] - ground[index]
         if supply <= 0.5:
@@ -122,7 +123,11 @@ def conductions(wave, side):
         level = (gate[index] - ground[index]) / supply
         on = level < 0.5 if side == "p" else level > 0.5
         done = level > 0.9 if side == "p" else level < 0.1
-        if state == "off" and on:
+        if state == "start":
+            state = "on_at_start" if on else "off"
+        elif state == "on_at_start" and not on:
+            state = "off"
+        elif state == "off" and on:
             start, state = index, "on"
         elif state == "on" and not on:
             stop, state = index, "ramp"
@@ -279,7 +284,7 @@ def lock_cycles(wave, start, limit=10.0):
     worst = 0
     first_vea = {}
     for side in ("p", "n"):
-        windows = conductions(wave, side)
+        windows = [window for window in conductions(wave, side) if time[window[0]] > start]
         if not windows:
             raise MeasureError(f"{side} side: no conduction")
         first_vea[side] = vea_readings(wave, windows[:1], side)[0]

@@ -17,6 +17,10 @@ spremid premid_src vmid_pin pre_on 0 fixture_switch
 vpre_on pre_on 0 pwl(0 1 {tlink-20n} 1 {tlink-10n} 0)
 .model fixture_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
 
+* pgood held low for the first 2 us, so the controller leaves its reset state as after a start-up
+spgood pgood vss pgood_hold 0 fixture_switch
+vpgood_hold pgood_hold 0 pwl(0 1 2u 1 2.01u 0)
+
 * 20 MHz probes on both capacitor pins, as for the ripple
 rprobe vout_pin vout_probe 100
 cprobe vout_probe 0 80p

@@ -72,3 +72,38 @@ Simulation time
 ---------------
 
 The package and capacitor inductances ring with the die capacitance at about 1 GHz after every switch edge, and the trapezoidal integrator followed the ringing with steps of 30 to 100 ps. Gear integration and the KLU solver cut the CPU time per simulated microsecond from about 80 to between 15 and 40 seconds, depending on how often the switches conduct. A relative tolerance of 2e-3 halved it again. On the function bench at tt (3.0 V, 5 mA) it moved the mean output from 3.3168 to 3.3160 V and the ripple from 60.05 to 59.64 mV against the default of 1e-3, and cut the run from 192 to 124 CPU seconds, so the benches use it.
+
+Error amplifier starved at the slow cold corner
+-----------------------------------------------
+
+The first P-side error amplifier reached its input through two NMOS source followers, which put the input pair's gates at 0.68 V at ss -40 C, below threshold, so the 2 uA tail ran at 6 nA and the P loop needed 101 cycles to lock (offset-loop bench, ss_cold). A level shift of one follower was tried next, but at 0.5 uA it slewed at 8 mV/ns and the amplifier still carried the conduction's history when the update began (update-gain bench, tt). The amplifier input is now coupled through 0.25 pF and held one Vgs from the rail while the switch conducts, so the pair stays in saturation at every corner and draws no level-shift current.
+
+Update window and parked output
+-------------------------------
+
+The first window stayed open for the whole hold (100 to 140 ns) and the amplifier output started each update at a rail, so each update was a slew-limited dump. The update is now a fixed pulse of about 20 ns from an RC, and between updates the amplifier output is held by a 1 uA unity-gain copy of VEA. Two faults were met on the way, both in the update-gain bench at tt. The pulse capacitor was not emptied between short conductions, so the pulse shrank from 15 to 8 ns; it is now discharged when tracking starts. The parking copy was overpowered while a large sample was applied, and the parked output drifted by 0.3 V; the amplifier now sees the sample only after the hold begins, so a 1 uA copy holds it.
+
+Hold late on the turn-off edge
+------------------------------
+
+The hold completed 0.15 ns too late and captured the AC kick of the turn-off edge, so near lock the sample toggled by 75 mV and the P loop limit-cycled by 25 mV of VEA (update-gain bench, tt). An early-tripping hold inverter, a strong sample-gate driver and a sample switch whose RC with the hold capacitor (0.5 to 0.7 ns) filters the kick fixed it. A single-ended transfer of the held sample onto the amplifier input then injected about 10 mV, and the P loop locked with about 22 mA of reverse current at turn-off; an identical transfer from a held copy of the rail into the other input makes that charge common mode.
+
+Trip time quantized by the solver
+---------------------------------
+
+With the benches' setting (gear, reltol 2e-3) the time steps near a comparator trip are 0.3 to 1 ns, and the held sample of the active diode moved with VEA in a staircase: the turn-off current jumped by 10 to 20 mA every few cycles of a slow VEA sweep (forced-VEA sweep, tt). At reltol 2e-4 the same sweep is smooth. The update-gain measurement therefore depends on the solver, and the loop's dither in the whole-circuit benches partly comes from it.
+
+Peak trip replaced by a charge bound
+------------------------------------
+
+The replica-degenerated peak trip tripped 7 to 15 ns late at 200 to 225 mA, so a full conduction between 2.6 and 2.9 V carried up to 5.9 nC, while its 150 mA static threshold cut the recovering conductions at 2.3 V (review of the first circuit, E6). No peak threshold fits between those cases, so each comparator now integrates a copy of its switch current and ends the conduction at a fixed charge. The first integrator sensed the replica through a source follower whose gate had to slew from 0 V with the current ramp, so the replica drain sat 30 mV above VOUT and the first 0.5 nC of each conduction went uncounted; bound-ended conductions reached 3.4 to 3.8 nC (charge-bound bench, tt, 3.0 V). A common-gate device in a current-mirror loop now holds the replica drain at the rail, parked at its working point between conductions. Its mirror was first ratioed from one 16 um finger against a 4 um reference, which left about 30 mV on the replica drain and overcounted by up to 27% at low current; equal fingers fixed it.
+
+Charge bound spread by its capacitor
+------------------------------------
+
+The charge that flows during the decision and the turn-off ramp grows with the current, so a fixed threshold let the bound rise with the link amplitude; a resistor in series with the integrating capacitor now counts the current times the 2.65 ns from threshold to the end of the ramp in advance. With a MIM integrating capacitor, whose value moves about 12% over the corners, the N-side bound spread from 2.2 nC (ff_hot) to 3.4 nC (ss_cold); a MOS gate capacitor in inversion, which varies under 1% over the corners, replaced it. Once the series resistor was in, the integrator settled at the threshold and lim was not held, so a weak positive-feedback device now snaps the decision and holds it to the end of the half-cycle. An N-side 1 uA source made from a 0.8 um PMOS gave 2.8 uA at ss_cold and left a large dead zone; a w=2, l=5 device replaced it. The latch keeper of the first cut had drain and gate swapped, and the P latch sat at 1.36 V, so S_P never conducted.
+
+Balance comparator delay
+------------------------
+
+The first balance comparator, a mirror-loaded stage into a common-source stage, took 100 to 177 ns, because its first-stage output rested 1.4 V from the trip point and carried the second stage's Miller capacitance with 0.15 uA of signal current (balance comparator bench, tt). Diode loads with a cross pair at half their strength keep the first stage within about 60 mV of its trip point, and a push-pull second stage follows; a cross pair at 2/3 of the diode still saturated the first stage and gave 84 to 147 ns. Sense devices at l = 0.5 copied the l = 1 diodes twentyfold and drew 9 uA until their length was matched. The hysteresis was moved from the cross pair, where it slowed the escape past the trip point to 90 to 160 ns, into the divider.

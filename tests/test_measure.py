@@ -243,3 +243,13 @@ def test_missing_vector_fails():
 def test_unknown_figure_group_fails(tmp_path):
     result = run_measure("ripple", str(tmp_path))
     assert result.returncode != 0
+
+
+def test_a_gate_already_on_at_the_start_is_not_a_conduction():
+    # p gate low (on) from t = 0 to 10 ns, then one real conduction from 40 to 60 ns
+    time = [0, 10e-9, 11e-9, 40e-9, 41e-9, 60e-9, 61e-9, 100e-9]
+    gate = [0.0, 0.0, 3.3, 3.3, 0.0, 0.0, 3.3, 3.3]
+    wave = {"time": time, "v(vout)": [3.3] * 8, "v(vss)": [0.0] * 8, "v(xdut.gp)": gate}
+    windows = measure.conductions(wave, "p")
+    assert len(windows) == 1
+    assert time[windows[0][0]] == pytest.approx(41e-9)
