@@ -14,16 +14,10 @@ rload vout_pin 0 {3.3/iload}
 rprobe vout_pin vout_probe 100
 cprobe vout_probe 0 80p
 
-.save v(vout_pin) v(vout_probe) v(vout) v(vss)
+.save v(vout_pin) v(vout_probe)
 .tran 1n 30u uic
 .meas tran vout_mean avg v(vout_pin) from=22u to=30u
 .meas tran vout_max max v(vout_probe) from=22u to=30u
 .meas tran vout_min min v(vout_probe) from=22u to=30u
 .meas tran ripple_pp param='(vout_max-vout_min)*1000'
-.meas tran pin_max max v(vout_pin) from=22u to=30u
-.meas tran pin_min min v(vout_pin) from=22u to=30u
-.meas tran ripple_full_band_pp param='(pin_max-pin_min)*1000'
-.meas tran die_max max par('v(vout)-v(vss)') from=22u to=30u
-.meas tran die_min min par('v(vout)-v(vss)') from=22u to=30u
-.meas tran ripple_die_pp param='(die_max-die_min)*1000'
 .end

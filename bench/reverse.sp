@@ -1,5 +1,5 @@
 reverse: conductions around a 2 us skip forced by en, after a regulated lead-in
-.param vpk=2.3 iload=10e-3 vstart=3.3 regen=1 tlink=16u tlead=6u tafter=4.5u
+.param vpk=2.3 iload=10e-3 vstart=3.3 regen=1 tlink=16u tlead=6u tafter=5u
 .include link.inc
 .include conditions.inc
 .include precharge.inc

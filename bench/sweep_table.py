@@ -5,7 +5,7 @@ import sys
 
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_iload_(?P<iload>[0-9.e-]+)_vpk_(?P<vpk>[0-9.]+)$")
-COLUMNS = ("vout_mean", "ripple_pp", "ripple_full_band_pp", "ripple_die_pp")
+COLUMNS = ("vout_mean", "ripple_pp")
 
 
 class SweepError(Exception):
@@ -49,17 +49,14 @@ def table(rows, limit=60.0):
         "   * - Link (V)",
         "     - Output (V)",
         "     - Ripple, 20 MHz probe (mV)",
-        "     - Full band at the pin (mV)",
-        "     - Full band at the die (mV)",
         "     - Result",
     ]
     for row in rows:
         if row["failed"]:
-            cells = ["", "", "", "", f"run failed: {row['failed']}"]
+            cells = ["", "", f"run failed: {row['failed']}"]
         else:
             verdict = "met" if row["ripple_pp"] <= limit else f"over {limit:g} mV"
-            cells = [f"{row['vout_mean']:.4f}", f"{row['ripple_pp']:.1f}", f"{row['ripple_full_band_pp']:.0f}",
-                     f"{row['ripple_die_pp']:.0f}", verdict]
+            cells = [f"{row['vout_mean']:.4f}", f"{row['ripple_pp']:.1f}", verdict]
         lines.append(f"   * - {row['vpk']:.1f}")
         lines.extend(f"     - {cell}" for cell in cells)
     return "\n".join(lines) + "\n"

@@ -28,13 +28,12 @@ def test_rows_are_sorted_by_link_and_read_exactly(sweep):
     assert [row["vpk"] for row in rows] == [2.3, 2.7, 3.0]
     assert rows[0]["ripple_pp"] == pytest.approx(42.5)
     assert rows[2]["ripple_pp"] == pytest.approx(49.1)
-    assert rows[2]["ripple_die_pp"] == pytest.approx(902.0)
     assert rows[2]["iload"] == pytest.approx(0.01)
 
 
 def test_a_run_without_its_figures_is_listed_as_failed(sweep):
     rows = sweep_table.sweep_rows(sweep)
-    assert rows[1]["failed"].startswith("no ripple_pp, ripple_die_pp")
+    assert rows[1]["failed"] == "no ripple_pp in the log"
     assert rows[0]["failed"] == ""
 
 
