@@ -107,3 +107,8 @@ Balance comparator delay
 ------------------------
 
 The first balance comparator, a mirror-loaded stage into a common-source stage, took 100 to 177 ns, because its first-stage output rested 1.4 V from the trip point and carried the second stage's Miller capacitance with 0.15 uA of signal current (balance comparator bench, tt). Diode loads with a cross pair at half their strength keep the first stage within about 60 mV of its trip point, and a push-pull second stage follows; a cross pair at 2/3 of the diode still saturated the first stage and gave 84 to 147 ns. Sense devices at l = 0.5 copied the l = 1 diodes twentyfold and drew 9 uA until their length was matched. The hysteresis was moved from the cross pair, where it slowed the escape past the trip point to 90 to 160 ns, into the divider.
+
+Ripple between the tested links at the slow cold corner
+-------------------------------------------------------
+
+With the charge bound in place the ripple at 10 mA and ss_cold is 68.5 mV at 2.6 V and 58.7 mV at 2.7 V (regulation bench, schematic), against 65.2 and 79.8 mV with the peak trip, so the row still misses at 2.6 V. A run of the same case with the control signals saved shows why. The N-side bound ends its conductions at 3.0 to 3.1 nC in the whole circuit, while the P-side bound ends them at 2.1 to 2.4 nC, although the stiff-output charge-bound bench gives 2.5 to 2.9 nC on both sides. The N conductions therefore charge the lower capacitor faster, VMID sits 30 to 63 mV above VOUT/2, and the balance comparator blocks about one N half-cycle in three. The deepest dip of the probe (3.264 V) follows two cycles in a row without an N conduction, one skipped by the loop and one blocked for balance.
