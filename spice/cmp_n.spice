@@ -46,9 +46,9 @@ xrep3 z2 gn ac pw sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3
 xhd hr hr vss pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ reference of the holding loop, l=1 against offset
 xha hm hr rd pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xhd
 xhb hr pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA, long rather than narrow so it holds over corners
-xhm hm hm vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=2 against the drain swing of xhn
-xhn hg hm vout vout sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=4 ad=1.16 as=1.16 pd=10.3 ps=10.3  $ four fingers of xhm
-xhp hg hr vss pw sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3  $ four fingers of xhd, 4 uA, so the mirror gains four for a fast start
+xhm hm hm vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=1, small gate load on hm for a fast loop; l=2 draws substrate current at 125 C
+xhn hg hm vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xhm, a 1:1 copy
+xhp hg hr vss pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xhd, a 1:1 copy
 xhs hg done_n hr pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, parks hg at the diode level between conductions
 xhr rd done_n vss pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks rd at vss, so the loop starts live
 xhc qi hg rd pw sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small, so the parked loop draws only a few uA
