@@ -44,8 +44,8 @@ xhd hr hr vout nw sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xha hm hr rd nw sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xhd
 xhb hr ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA
 xhm hm hm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=2 against the drain swing of xhn
-xhn hg hm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=4 ad=1.16 as=1.16 pd=10.3 ps=10.3  $ four fingers of xhm
-xhp hg hr vout nw sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3  $ four fingers of xhd, 4 uA, so the mirror gains four for a fast start
+xhn hg hm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xhm, a 1:1 copy
+xhp hg hr vout nw sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xhd, a 1:1 copy
 xhs hg done hr nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, parks hg at the diode level between conductions
 xhr rd done vout nw sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ parks rd at vout, so the loop starts live
 xhc qi hg rd nw sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small, so the parked loop draws only a few uA
