@@ -112,3 +112,8 @@ Ripple between the tested links at the slow cold corner
 -------------------------------------------------------
 
 With the charge bound in place the ripple at 10 mA and ss_cold is 68.5 mV at 2.6 V and 58.7 mV at 2.7 V (regulation bench, schematic), against 65.2 and 79.8 mV with the peak trip, so the row still misses at 2.6 V. A run of the same case with the control signals saved shows why. The N-side bound ends its conductions at 3.0 to 3.1 nC in the whole circuit, while the P-side bound ends them at 2.1 to 2.4 nC, although the stiff-output charge-bound bench gives 2.5 to 2.9 nC on both sides. The N conductions therefore charge the lower capacitor faster, VMID sits 30 to 63 mV above VOUT/2, and the balance comparator blocks about one N half-cycle in three. The deepest dip of the probe (3.264 V) follows two cycles in a row without an N conduction, one skipped by the loop and one blocked for balance.
+
+Holding loop of the N-side bound at the fast hot corner
+-------------------------------------------------------
+
+At ff_hot and 2.3 V the N-side bound ended conductions at 2.22 nC, under its 2.4 nC floor (charge-bound bench). Two faults of the holding loop's mirror added up to about 10 mV on the replica drain. The PMOS copy at l = 2 leaked 0.35 uA of its 3.6 uA into the substrate at 125 C, which in this model happens at l = 2 only, and the fingered 4x copies (w=16 nf=4 against w=4) gave 3.2 to 3.6x on the N side and 3.8 to 5.0x on the P side, varying with the corner. The 4x copy also loaded the 1 uA diode node enough to put a second pole below the loop's crossover, so the replica drain swung by -127 to +69 mV at turn-on. Identical 1:1 instances at l = 1 replaced the mirrors, and the counted charge is now 0.95 to 0.99 of the ideal replica charge over the corners. Mirrors at l = 4 rang worse, and a flipped-voltage-follower loop with a PMOS pass device lost 15 to 35% of the count because its gate slews at only about 0.4 V/ns from its parked level. Bound-ended conductions now lie within 2.505 to 2.86 nC at 2.3, 2.6 and 3.0 V at the three corners; at 2.3 V the bound ends one N conduction at tt and ff_hot and none at ss_cold, where the largest natural conduction carries 2.72 nC, so the rows are judged at 2.6 and 3.0 V.
