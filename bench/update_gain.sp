@@ -45,7 +45,9 @@ vpre_on pre_on 0 pwl(0 1 {tlink-60n} 1 {tlink-50n} 0)
 * gate and well start off
 .ic v(gp)={vstart} v(nw)={vstart} v(gn)=0 v(pw)=0
 
-.option method=gear klu reltol=2e-3
+* reltol 2e-4, a tenth of the rectifier benches' setting: at 2e-3 the comparators' trip time falls on a grid of
+* about 1 ns, so the held sample and every vea step move in stairs and the gain comes out of the stairs
+.option method=gear klu reltol=2e-4
 .save v(vout) v(vss) v(gp) v(gn) v(vea_p) v(vea_n) v(lim_p) v(lim_n) v(act_p) v(act_n)
 .tran 1n {tlink+cycles/6.78meg} uic
 .control

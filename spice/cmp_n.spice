@@ -22,8 +22,8 @@ xl2 cg pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=
 * offset current, steered into the input once the switch is on
 * vea sets the current of a degenerated nmos, so the offset is linear in vea.
 * the mirror conducts all the time, so the steering does not disturb vea.
-xov om vea ovs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide so its 1/gm is small against xrd
-xrd ovs vss vss sky130_fd_pr__res_high_po w=0.35 l=80  $ 80 kohm, 0.22 to 0.3 mV of offset per mV of vea over the corners
+xov om vea ovs ovs sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ own p-well, wide so its 1/gm is small against xrd
+xrd ovs vss vss sky130_fd_pr__res_high_po w=0.35 l=80  $ 80 kohm, 0.29 to 0.32 mV of offset per mV of vea over the corners
 xom om om vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror input
 xo1 o1 om vout vout sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice xom, 0 to 10 uA or 150 mV of offset
 xo2 s1 offen_n o1 vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ steering switch, minimum drop
