@@ -4,6 +4,7 @@ pce: power conversion efficiency at the pins
 .include conditions.inc
 .include precharge.inc
 .include ../spice/skodoubler.spice
+.include controller.inc
 
 xdut ac vmid vout vss en reg_en pgood skodoubler
 ven en_src 0 {vdd}
