@@ -1,5 +1,7 @@
 offset_loop: lock of both offset loops from each end of the offset range, loop held off
-.param vpk=2.3 iload=10e-3 vstart=3.3 regen=0 tlink=3u pstart=0.9 nstart=3.3
+* starts at each end of the offset range over the three corners: zero offset (p 0.55 V below vout, n 0.35 V)
+* and beyond full offset (p 1.75 V below vout, n 1.45 V)
+.param vpk=2.3 iload=10e-3 vstart=3.3 regen=0 tlink=3u pstart=2.75 nstart=0.35
 .include link.inc
 .include conditions.inc
 .include precharge.inc
@@ -24,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata wave_zero.txt v(pre_on) i(lpk_ac) v(vout) v(vss) v(xdut.gp) v(xdut.gn) v(xdut.vea_p) v(xdut.vea_n) v(xdut.lim_p) v(xdut.lim_n)
 alterparam pstart=1.55
-alterparam nstart=0.5
+alterparam nstart=1.45
 reset
 run
 wrdata wave_full.txt v(pre_on) i(lpk_ac) v(vout) v(vss) v(xdut.gp) v(xdut.gn) v(xdut.vea_p) v(xdut.vea_n) v(xdut.lim_p) v(xdut.lim_n)
