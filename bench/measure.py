@@ -202,14 +202,19 @@ def turn_on_time(wave, window, side):
 
 
 def vea_readings(wave, windows, side, lead=2e-9):
-    """VEA against the die's VSS, lead seconds before the turn-on of each window."""
+    """Held offset voltage, lead seconds before the turn-on of each window.
+
+    Each VEA is read against the die rail its hold capacitor returns to: VOUT - VEA_P on the
+    p side and VEA_N - VSS on the n side, so the supply's ripple does not enter the reading.
+    """
     time = wave["time"]
     vea = column(wave, f"v(xdut.vea_{side})")
-    ground = die_ground(wave)
+    rail = column(wave, "v(vout)") if side == "p" else die_ground(wave)
     readings = []
     for window in windows:
         moment = turn_on_time(wave, window, side) - lead
-        readings.append(value_at(time, vea, moment) - value_at(time, ground, moment))
+        held = value_at(time, vea, moment) - value_at(time, rail, moment)
+        readings.append(-held if side == "p" else held)
     return readings
 
 

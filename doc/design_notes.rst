@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while designing the first cut, with their cause and fix. Every run named here is a schematic simulation at the typical corner unless a corner is given.
+Failures met while designing, with their cause and fix. Every run named here is a schematic simulation at the typical corner unless a corner is given.
 
 Passive gate left floating
 --------------------------
@@ -73,6 +73,8 @@ Simulation time
 
 The package and capacitor inductances ring with the die capacitance at about 1 GHz after every switch edge, and the trapezoidal integrator followed the ringing with steps of 30 to 100 ps. Gear integration and the KLU solver cut the CPU time per simulated microsecond from about 80 to between 15 and 40 seconds, depending on how often the switches conduct. A relative tolerance of 2e-3 halved it again. On the function bench at tt (3.0 V, 5 mA) it moved the mean output from 3.3168 to 3.3160 V and the ripple from 60.05 to 59.64 mV against the default of 1e-3, and cut the run from 192 to 124 CPU seconds, so the benches use it.
 
+The whole circuit still cost 25 to 60 CPU seconds per switching microsecond, and about a third of the time points were spent on the package ringing near 1 GHz after each switch edge (steps of 50 to 100 ps, regulation deck at 2.5 V, tt). A truncation tolerance of 20 (trtol, default 7) lets the step pass over the ringing. On the reverse bench at tt the three settings 7, 12 and 20 gave the same lock points (VEA_N 1.13 to 1.14 V, VEA_P about 2.0 V) and reverse ratios within the loop's own dither (P 3.0 to 3.9%, N 0.3 to 0.7%), in 836, 619 and 544 s, and on the old regulation deck at 2.5 V the output level moved by 0.6 mV and the ripple statistics of 2 us windows by 1 to 3 mV. The ringing itself is then damped numerically (full band at the pin 166 against 547 mV), so the switching benches use trtol 20 and only the ringing bench, which reports the full-band figures, keeps the default. The update-gain bench runs at reltol 2e-4, because at 2e-3 the trip time falls on a grid of about 1 ns (gain 0.355 and 0.357 at 2e-4 and 1e-4, tt).
+
 Error amplifier starved at the slow cold corner
 -----------------------------------------------
 
@@ -92,6 +94,13 @@ Trip time quantized by the solver
 ---------------------------------
 
 With the benches' setting (gear, reltol 2e-3) the time steps near a comparator trip are 0.3 to 1 ns, and the held sample of the active diode moved with VEA in a staircase: the turn-off current jumped by 10 to 20 mA every few cycles of a slow VEA sweep (forced-VEA sweep, tt). At reltol 2e-4 the same sweep is smooth. The update-gain measurement therefore depends on the solver, and the loop's dither in the whole-circuit benches partly comes from it.
+
+Sample transferred by charge instead of an amplifier
+----------------------------------------------------
+
+The amplifier-based sample-and-hold gave an update gain of 0.74 (P) and 0.45 (N) at tt, 0.34 and 0.15 at ff_hot, and slewed by 104 to 109 mV a step at ss_cold (update-gain bench), because its transconductance, its RC-timed pulse and its hold capacitor each move differently with the corner, and it needed 94 to 98 transistors. It was replaced by a charge transfer: a 0.2 pF sample capacitor whose far plate joins VEA while tracking, so VEA keeps the charge of the sample plate's step from the rail to AC, and the update is a ratio of two MIM capacitors (0.50 to 0.56 V of VEA per V of sample over the corners, sample-and-hold bench). Three faults were met on the way, all at tt. With the far plate referred to a buffered copy of VEA the transfer had the wrong sign and VEA ran away from lock; it now tracks on VEA itself and the buffer only restores the far plate between conductions. A trial with the sample tied to VOUT while the hold capacitor sat on VSS captured part of the supply bounce at every switch edge, about 35 mV on VEA_P per conduction, so every capacitor and tie of a block now returns to one rail. The buffer, used as the far plate's reference while tracking, sat 50 mV off VEA at the hold and gave a lock offset. Each block now has 42 (P) or 44 (N) transistors.
+
+The update gain still spreads from 0.28 to 0.43 (P) and 0.30 to 0.62 (N) over the corners, because the hold completes about 0.4 ns into the turn-off edge, where the switch resistance has already risen three to five times. The N-side sample switch injects 10 to 14 mV of equivalent sample, and its source was not found. The N offset device's body effect spread its conversion (0.22 to 0.30 mV of offset per mV of VEA); it now sits in its own p-well with its body on its source (0.29 to 0.32).
 
 Peak trip replaced by a charge bound
 ------------------------------------

@@ -1,59 +1,90 @@
 .subckt sh_p ac vout nw gp vea act lim pgood ibias vss
 * track while the switch conducts, hold from the start of the turn-off edge
-xk1 trk gp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ with the weak xk2, trips within 0.1 V of its threshold, at the very start of the edge
-xk2 trk gp vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, so tracking starts a few ns into the conduction, after its turn-on ringing
+xk1 gp trk vout vss gate_inv wn=8 wp=1  $ trips near 0.8 V, at the very start of the edge
+xk2 trk trk_n vout vss gate_inv
+xk3 trk smp_g nw vss gate_inv wn=2 wp=8  $ opens xsmp within 0.1 ns
+xk4 smp_g dum_g nw vss gate_inv
+xsmp ac smp_g smp nw sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 0.7 ns with xcs, filters the ac kick of the edge
+xdum smp dum_g smp nw sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ half of xsmp takes back its channel charge
+xcs smp vout sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF, kT/C noise 0.13 mV
 
-* switching sequence
-* tracking: the far plate joins vea, the buffer lets go of it, the sample plate leaves vout for ac.
-* hold: ac lets go, the buffer takes the far plate, vea lets go of it, the sample plate returns to vout.
-* vea keeps the charge of the sample plate's step from vout to ac, and every edge of xsb and xtie lands on the buffer or on ac.
-* act needs no gate of its own: while it is low the comparator holds the switch off, so the sample plate
-* stays on vout, the buffer keeps the far plate and vea sees only xch and the offset device.
-xl1 lim lim_n vout vss gate_inv
-xc1 trk step1 vout vss gate_inv
-xc2 step1 step2 vout vss gate_inv
-xc3 step2 step3 vout vss gate_inv
-xc4 step3 step4 vout vss gate_inv
-xc5 step4 step5 vout vss gate_inv
-xc6 step5 step6 vout vss gate_inv
-xc7 trk step4 join_n vout vss gate_nor2
+* sample tied to vout during a skip and after a limited conduction
+xa1 act act_n vout vss gate_inv
+xa2 act_n lim keep vout vss gate_nor2
+xtie smp keep vout nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, only discharges 0.25 pF
 
-* sample switch, opened at once on the hold and when a limit trip sets lim
-xs1 smp_g trk nw nw sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ opens xsmp within 0.1 ns
-xs2 smp_g step2 nw nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
-xs3 smp_g lim_n nw nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
-xs4 smp_g trk sm1 vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 3x for the series stack
-xs5 sm1 step2 sm2 vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xs4
-xs6 sm2 lim_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xs4
-xs7 smp_g dum_g nw vss gate_inv
-xsmp ac smp_g top nw sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ small gate for a fast hold, 0.5 ns with xcs
-xdum top dum_g top nw sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half of xsmp takes back its channel charge
-xcs top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, kT/C noise 0.14 mV
+* sample onto the amplifier input from 3 ns into the hold to the end of the update
+* the input is held at its bias, and xcc at vout, while the switch conducts, so the conduction's
+* swing never reaches the amplifier and its output stays parked. the input floats from the start of the hold.
+xa3 hold keep end_dn xfer_n vout vss gate_nand3
+xa4 xfer_n xfer vout vss gate_inv
+xa5 trk end_d rg_n vout vss gate_nor2
+xa6 rg_n rg vout vss gate_inv
+xxs x xfer_n smp nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, charges only xcc in series with the gate
+xxv x xfer vout nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xxs
+xcc x g1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF, passes 85% of the sample past the gate of xe1
+xrg g1 rg_n vb vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum charge onto g1
+xrgd g1 rg g1 vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ cancels part of the charge of xrg
 
-* sample plate on vout outside tracking, and from a limit trip on, so a limited conduction leaves vea as it was
-xtie top step6 vout nw sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
-xtlim top lim_n vout nw sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ settles the sample plate before xsv opens
+* the same path from a copy of vout, held from the start of the hold, into the other input,
+* so the charge of the switches is common mode
+xtie2 ref2 trk_n vout nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xtie
+xcs2 ref2 vout sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ as xcs
+xxs2 x2 xfer_n ref2 nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xxs
+xxv2 x2 xfer vout nw sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xxs
+xcc2 x2 g2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ as xcc
+xrg2 g2 rg_n vb vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xrg
+xrgd2 g2 rg g2 vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as xrgd
+xvb vb vb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ l=2, one pmos vgs below vout
+xvbn vb ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.5 uA
 
-* far plate on vea while tracking, on the copy of vea otherwise
-* both switches sit in their own n-well, because vea is only about two volts above vss
-xsv bot join_n vea vea sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ in series with the sample while tracking
-xsb bot step2 buf buf sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
-xch vea vout sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5  $ 0.12 pF against vout, so xcs and xch set the update gain as a ratio of like parts
+* five-transistor error amplifier, eo rises with g1
+xe1 ed g1 tail vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide for gm near weak inversion
+xe2 eo g2 tail vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ as xe1
+xe3 ed ed vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ l=2 mirror load against offset
+xe4 eo ed vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xe3
+xet tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 3 uA
 
-* unity-gain copy of vea
-xb1 bd vea btail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ l=1 against offset
-xb2 buf buf btail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xb1
+* unity-gain copy of vea that holds eo between updates
+xb1 bd vea btail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ offset only moves the 30 fF of eo
+xb2 park park btail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xb1
 xb3 bd bd vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ l=2 mirror
-xb4 buf bd vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xb3
-xbt btail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 uA
+xb4 park bd vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xb3
+xbt btail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA, the amplifier is balanced while parked
 
-* middle of the range while pgood is low, from a half-size copy of the offset device at half the middle current
-xvr ref ref vrs vrs sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ own n-well as the offset device
-xrr vout vrs vss sky130_fd_pr__res_high_po w=0.35 l=160  $ twice its degeneration
-xrn ref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58  $ 1.25 uA
-xrs vea pgood ref vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
+* update pulse, from about 3 ns into the hold, after a limit trip has set lim, to about 20 ns later
+xh1 trk_n hold_b vout vss gate_inv wn=0.5 wp=0.5
+xch hold_b vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 75 fF, about 3 ns
+xh2 trk hold_b hold vout vss gate_nor2
+xrt hold hd vss sky130_fd_pr__res_high_po w=0.35 l=265  $ 265 kohm, with xct sets the pulse length
+xct hd vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1 pF
+xtr hd trk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties xct within 1 ns, so a short conduction still gets the full pulse
+xt1 hd end_n vout vss gate_inv
+xt2 end_n end vout vss gate_inv
+xt3 end end_dn vout vss gate_inv
+xt4 end_dn end_d vout vss gate_inv
+xw1 lim lim_n vout vss gate_inv
+xw2 act hold lim_n open_n vout vss gate_nand3
+xw3 open_n end win vout vss gate_nor2
+
+* amplifier to vea during the pulse and during reset, to the copy otherwise
+xr1 pgood rst vout vss gate_inv
+xu1 win rst upd_n vout vss gate_nor2
+xu2 upd_n upd vout vss gate_inv
+xup eo upd_n vea vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum charge into vea
+xud vea upd vea vout sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ half of xup takes back its channel charge
+xpk eo upd park vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
+xcomp vea vout sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5  $ 0.3 pF against vout, sets the update gain with the pulse
+
+* middle of the range while pgood is low, from a copy of the offset device at half its current
+xvr ref ref vrs vrs sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy of the comparator's offset device
+xrr vout vrs vss sky130_fd_pr__res_high_po w=0.35 l=80  $ copy of its degeneration
+xrn ref ibias ron vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2.5 uA, half the full offset current
+xre ron rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ off while pgood is high
+xrs eo pgood ref vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
 
 * wire estimates
-cwire_top top vss 5f
-cwire_vea vea vss 10f
+cwire_g1 g1 vss 5f
+cwire_g2 g2 vss 5f
+cwire_eo eo vss 10f
 .ends

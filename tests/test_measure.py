@@ -115,7 +115,8 @@ def test_reverse_accepts_a_slow_trend():
     wave = case("reverse_slow_trend.txt")
     result = measure.reverse_figure(wave, *skip_and_release(wave))
     assert result.settled
-    assert result.sides["p"]["trend"] == pytest.approx(5e-3, rel=0.01)
+    # the p side reads vout - vea, so a rising vea_p is a falling reading
+    assert result.sides["p"]["trend"] == pytest.approx(-5e-3, rel=0.01)
     assert result.sides["p"]["spread"] == pytest.approx(4.5e-3, rel=0.01)
 
 
@@ -125,7 +126,8 @@ def test_vea_is_read_before_turn_on_against_the_die_ground():
     assert result.settled
     assert result.sides["p"]["spread"] == pytest.approx(0.0, abs=1e-6)
     readings = measure.vea_readings(wave, measure.conductions(wave, "p")[:3], "p")
-    assert readings == pytest.approx([1.5, 1.5, 1.5], abs=1e-6)
+    assert readings == pytest.approx([1.8, 1.8, 1.8], abs=1e-6)
+    assert measure.vea_readings(wave, measure.conductions(wave, "n")[:3], "n") == pytest.approx([1.0, 1.0, 1.0], abs=1e-6)
 
 
 def test_reverse_skips_a_limited_conduction():
@@ -179,7 +181,7 @@ def test_lock_cycles_count_from_the_fixture_release():
 
 def test_lock_reads_vea_at_the_first_conduction():
     _, first = measure.lock_cycles(case("lock_p7_n12.txt"), 5e-9)
-    assert first["p"] == pytest.approx(1.5, abs=1e-6)
+    assert first["p"] == pytest.approx(1.8, abs=1e-6)
     assert first["n"] == pytest.approx(1.0, abs=1e-6)
 
 
