@@ -95,12 +95,12 @@ Trip time quantized by the solver
 
 With the benches' setting (gear, reltol 2e-3) the time steps near a comparator trip are 0.3 to 1 ns, and the held sample of the active diode moved with VEA in a staircase: the turn-off current jumped by 10 to 20 mA every few cycles of a slow VEA sweep (forced-VEA sweep, tt). At reltol 2e-4 the same sweep is smooth. The update-gain measurement therefore depends on the solver, and the loop's dither in the whole-circuit benches partly comes from it.
 
-Sample transferred by charge instead of an amplifier
-----------------------------------------------------
+Sample transferred by charge, withdrawn
+---------------------------------------
 
-The amplifier-based sample-and-hold gave an update gain of 0.74 (P) and 0.45 (N) at tt, 0.34 and 0.15 at ff_hot, and slewed by 104 to 109 mV a step at ss_cold (update-gain bench), because its transconductance, its RC-timed pulse and its hold capacitor each move differently with the corner, and it needed 94 to 98 transistors. It was replaced by a charge transfer: a 0.2 pF sample capacitor whose far plate joins VEA while tracking, so VEA keeps the charge of the sample plate's step from the rail to AC, and the update is a ratio of two MIM capacitors (0.50 to 0.56 V of VEA per V of sample over the corners, sample-and-hold bench). Three faults were met on the way, all at tt. With the far plate referred to a buffered copy of VEA the transfer had the wrong sign and VEA ran away from lock; it now tracks on VEA itself and the buffer only restores the far plate between conductions. A trial with the sample tied to VOUT while the hold capacitor sat on VSS captured part of the supply bounce at every switch edge, about 35 mV on VEA_P per conduction, so every capacitor and tie of a block now returns to one rail. The buffer, used as the far plate's reference while tracking, sat 50 mV off VEA at the hold and gave a lock offset. Each block now has 42 (P) or 44 (N) transistors.
+The amplifier-based sample-and-hold gives an update gain of 0.74 (P) and 0.45 (N) at tt and 0.34 and 0.15 at ff_hot, and slews by 104 to 109 mV a step at ss_cold (update-gain bench), because its transconductance, its RC-timed pulse and its hold capacitor each move differently with the corner. A charge transfer was tried in its place: a 0.2 pF sample capacitor whose far plate joins VEA while tracking, so VEA keeps the charge of the sample plate's step from the rail to AC and the update is a ratio of two MIM capacitors (0.50 to 0.56 V of VEA per V of sample over the corners), in 42 to 44 transistors a side. Its update gain was 0.34 and 0.43 (P, N) at tt, 0.43 and 0.62 at ss_cold and 0.28 and 0.30 at ff_hot. In the whole circuit it failed the offset lock. Because VEA is coupled to the sample plate for the whole conduction, a conduction ended by the charge bound left VEA_P 45 to 54 mV and VEA_N 22 to 27 mV nearer zero offset each time, although the plate returns to its rail when lim rises (charge-bound bench, tt, 3.0 V). After a 2 us skip the recovering conductions, nearly all bound-ended, wiped out the locked offsets, the first comparator-ended P conductions returned 28 to 33% of their charge, and no N conduction was ended by its comparator within 5 us (reverse bench, tt). The amplifier design, whose update window opens only after the hold and stays shut after a bound-ended conduction, was restored.
 
-The update gain still spreads from 0.28 to 0.43 (P) and 0.30 to 0.62 (N) over the corners, because the hold completes about 0.4 ns into the turn-off edge, where the switch resistance has already risen three to five times. The N-side sample switch injects 10 to 14 mV of equivalent sample, and its source was not found. The N offset device's body effect spread its conversion (0.22 to 0.30 mV of offset per mV of VEA); it now sits in its own p-well with its body on its source (0.29 to 0.32).
+Three faults of the charge transfer are kept here for a later attempt, all at tt. With the far plate referred to a buffered copy of VEA the transfer had the wrong sign and VEA ran away from lock. A trial with the sample tied to VOUT while the hold capacitor sat on VSS captured part of the supply bounce at every switch edge, about 35 mV on VEA_P per conduction, so every capacitor and tie of such a block must return to one rail. The hold completed about 0.4 ns into the turn-off edge, where the switch resistance has already risen three to five times, which spreads the gain over the corners. The N offset device's body effect spread its conversion (0.22 to 0.30 mV of offset per mV of VEA), and it now sits in its own p-well with its body on its source (0.29 to 0.32), which was kept.
 
 Peak trip replaced by a charge bound
 ------------------------------------
