@@ -138,10 +138,15 @@ def main(argv):
     for side in ("p", "n"):
         values, limited = readings(wave, side)
         steps = update_steps(values, limited)
-        gain, first, count = update_gain(steps)
-        print(f"{side} steps in mV: " + " ".join(f"{step * 1e3:.1f}" for step in steps)
-              + f" (gain from steps {first} to {first + count})")
-        print(f"update_gain_{side} = {gain:.4g}")
+        listed = " ".join(f"{step * 1e3:.1f}" for step in steps)
+        # a loop that never converges has no gain, but its lock figure still tells
+        try:
+            gain, first, count = update_gain(steps)
+        except MeasureError as error:
+            print(f"{side} steps in mV: {listed}; no update gain, {error}")
+        else:
+            print(f"{side} steps in mV: {listed} (gain from steps {first} to {first + count})")
+            print(f"update_gain_{side} = {gain:.4g}")
         print(f"lock_updates_{side} = {lock_updates(values, limited)}")
         print(f"limited_{side} = {sum(limited)}")
     return 0

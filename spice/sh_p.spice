@@ -74,7 +74,7 @@ xu2 upd_n upd vout vss gate_inv
 xup eo upd_n vea vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum charge into vea
 xud vea upd vea vout sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ half of xup takes back its channel charge
 xpk eo upd park vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
-xcomp vea vout sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5  $ 0.3 pF against vout, sets the update gain with the pulse
+xcomp vea vout sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1  $ 0.4 pF against vout, an update gain near 0.4 at tt with the pulse
 
 * middle of the range while pgood is low, from a copy of the offset device at half its current
 xvr ref ref vrs vrs sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy of the comparator's offset device

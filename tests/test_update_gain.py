@@ -141,3 +141,10 @@ def test_a_garbled_waveform_fails(tmp_path):
     assert result.returncode != 0
     assert "not a number" in result.stderr
     assert "update_gain_p" not in result.stdout
+
+
+def test_a_runaway_loop_has_no_gain_and_has_not_locked(tmp_path):
+    output = scripted(tmp_path, "update_gain_runaway.txt")
+    assert "update_gain_p" not in output
+    assert output["update_gain_n"] == pytest.approx(0.3, abs=0.005)
+    assert output["lock_updates_p"] == 14

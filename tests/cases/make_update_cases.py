@@ -38,14 +38,17 @@ def write(name, rows, garble_row=None):
             handle.write(text + "\n")
 
 
-def lock_case(limited_n_cycle=None):
+def lock_case(limited_n_cycle=None, runaway_p=False):
     """p settles with gain 0.4 going up, n with gain 0.3 going down.
 
     The supply and ground drift by a few mV a cycle, so a reading not taken against its own rail
     gets other steps, and vea is kicked by 0.3 V around each turn-off, so a reading taken at the
     wrong edge is visibly wrong. A conduction of n that the limit ends leaves vea_n unchanged.
+    With runaway_p the p loop moves away from lock by an equal 40 mV at every update.
     """
     p = sequence(0.85, 0.09, 2, 0.05, 0.6, CYCLES + 1)
+    if runaway_p:
+        p = sequence(0.85, -0.04, CYCLES, 0.0, 1.0, CYCLES + 1)
     n = sequence(1.40, -0.08, 2, -0.045, 0.7, CYCLES + 1)
     if limited_n_cycle is not None:
         n = n[:limited_n_cycle + 1] + n[limited_n_cycle:CYCLES]
@@ -89,3 +92,4 @@ if __name__ == "__main__":
     write("update_gain_lock.txt", lock_case())
     write("update_gain_limited.txt", lock_case(limited_n_cycle=5))
     write("update_gain_garbled.txt", lock_case(), garble_row=40)
+    write("update_gain_runaway.txt", lock_case(runaway_p=True))
