@@ -55,6 +55,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vout) v(vss) v(gp) v(gn) v(vea_p) v(vea_n) v(lim_p) v(lim_n) v(act_p) v(act_n)
-rusage time
+rusage everything
 .endc
 .end

@@ -8,11 +8,13 @@ Operation
 
 The coil drives AC against VMID, the midpoint of the capacitor stack. When AC rises above VOUT, the P-side comparator turns the PMOS switch on and charges the upper capacitor; when AC falls below VSS, the N-side comparator turns the NMOS switch on and charges the lower one. Each switch sits in a well that follows the more extreme of its two terminals, so no junction conducts while the switch is off.
 
-A comparator ends its conduction early by an offset that cancels its own delay. The offset current flows through a 15 kohm resistor in series with the comparator's AC-side input, so the trip point moves linearly with the current. The sample-and-hold tracks the switch voltage while the channel conducts and holds it at the start of the turn-off edge. Its error amplifier integrates the held value onto a 2 pF capacitor whose voltage (VEA) sets the offset current, so each conduction corrects the next.
+A comparator ends its conduction early by an offset that cancels its own delay. The offset current flows through a 15 kohm resistor in series with the comparator's AC-side input, so the trip point moves linearly with the current, and the current comes from a resistor-degenerated device driven by VEA (about 0.3 mV of offset per mV of VEA at every corner). The sample-and-hold tracks the switch voltage while the channel conducts and holds it at the start of the turn-off edge, so the sample is the switch resistance times the residual current. After the hold a five-transistor error amplifier, whose output is parked on a copy of VEA between updates, moves VEA for a fixed pulse of about 20 ns, so each conduction corrects the next. VEA_P is held against VOUT and VEA_N against VSS.
 
-The skip comparator compares a divided VOUT with the bandgap reference. The control logic samples its request at each zero crossing of AC against VMID and enables or skips the coming half-cycle, so a mode change happens only while AC is between the rails. During a skip the comparator input and the sampled node are tied to their rail and the error amplifier is disconnected from VEA, which floats undisturbed (offset locking). The first conduction after the skip therefore uses the offset that was locked before it.
+The skip comparator compares a divided VOUT with the bandgap reference, with 10 mV of hysteresis at VOUT, so the skip loop is hysteretic. The balance comparator compares VMID with VOUT/2 and flags an imbalance beyond 60 mV either way. The control logic samples both at each zero crossing of AC against VMID and enables or skips the coming half-cycle, so a mode change happens only while AC is between the rails. When VMID is low, only the N side, which charges the lower capacitor, is enabled, and when it is high only the P side. During a skip the comparator input and the sampled node are tied to their rail and the error amplifier is disconnected from VEA, which floats undisturbed (offset locking). The first conduction after the skip therefore uses the offset that was locked before it.
 
-A conduction whose current passes about 180 mA, sensed as the switch voltage against a series replica of the switch carrying 15 uA, is ended at once and gives no sample. While PGOOD is low the comparators release the gates and the passive network in each switch block biases them: a logic signal made from AC ties each gate to its rail on the reverse side and to a bias node, held about 0.6 of a replica threshold from the rail by a follower and a 20 pF capacitor, on the conducting side. The overvoltage trip (OV, about 4.4 V) forces a skip in every mode.
+Each comparator also bounds the charge of a conduction. A series replica of the switch, about 1/4800 of its width, carries a copy of the switch current with its drain held at the rail by a small common-gate loop, and the copy charges a MOS gate capacitor. When the integrated charge reaches the bound, the conduction is ended at once with the driver's 2 ns edge, the switch stays off for the rest of the half-cycle, and the sample-and-hold skips its update. A conduction ended this way carries 2.5 to 2.9 nC at every corner on links from 2.6 to 3.0 V (charge-bound bench), which keeps the output step of one conduction near 30 mV on 94 nF.
+
+While PGOOD is low the comparators release the gates and the passive network in each switch block biases them: a logic signal made from AC ties each gate to its rail on the reverse side and to a bias node, held about 0.6 of a replica threshold from the rail by a follower and a 20 pF capacitor, on the conducting side. PGOOD low also resets each VEA to the middle of its range. The overvoltage trip (OV, about 4.4 V) forces a skip in every mode.
 
 Pins
 ----
@@ -56,7 +58,9 @@ Pins
 Conditions
 ----------
 
-Every figure below was measured on the link, coil, capacitor and package netlist of ``bench/link.inc``: a 6.78 MHz Thevenin source behind 5 ohm, a 1 uH, 551 pF, Q = 30 coil, a 47 nF output stack (two 94 nF capacitors with 10 mohm and 0.5 nH), and 1 nH with 50 mohm in series with every pin. EN and REG_EN are driven through 10 kohm. Regulated runs hold the stack at 3.3 V with a test fixture for 16 us, start the link, and measure from 6 us after the start. Ripple is the peak-to-peak value seen through a 20 MHz first-order bandwidth limit at the capacitor pin, as a ripple measurement on a board would be made; the unfiltered value, dominated by ringing of the package and capacitor inductance, is printed beside it as ``ripple_full_band_pp``.
+Every figure below was measured on the link, coil, capacitor and package netlist of ``bench/link.inc``: a 6.78 MHz Thevenin source behind 5 ohm, a 1 uH, 551 pF, Q = 30 coil, a 47 nF output stack (two 94 nF capacitors with 10 mohm and 0.5 nH), and 1 nH with 50 mohm in series with every pin. EN and REG_EN are driven through 10 kohm. Regulated runs hold the stack at 3.3 V with a test fixture for 16 us, with PGOOD held low for the first 2 us so that every block leaves its reset state as after a start-up, then start the link and measure from 6 us after the start. Ripple is the peak-to-peak value seen through a 20 MHz first-order bandwidth limit at the capacitor pin, as a ripple measurement on a board would be made. The full-band supply at the pin and at the die, dominated by ringing of the package and capacitor inductance near 1 GHz, comes from a separate run whose time step resolves the ringing (``ringing`` bench); the other switching benches let the time step pass over it.
+
+The reverse-charge figure is, on each switch, the larger of the reverse share of the first comparator-ended conduction after a 2 us EN low pulse and the worst of the last five comparator-ended conductions before it, on a 2.3 V link at 10 mA after a regulated lead-in of 6 us from VEA at the middle of its range. Each held offset is read 2 ns before each turn-on against the die rail that its hold capacitor returns to (VOUT - VEA_P, VEA_N - VSS), and the run gets a value only when the least-squares trend of the last ten readings before the pulse, times ten, is under 10 mV on both sides.
 
 Results
 -------

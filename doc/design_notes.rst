@@ -126,3 +126,8 @@ Holding loop of the N-side bound at the fast hot corner
 -------------------------------------------------------
 
 At ff_hot and 2.3 V the N-side bound ended conductions at 2.22 nC, under its 2.4 nC floor (charge-bound bench). Two faults of the holding loop's mirror added up to about 10 mV on the replica drain. The PMOS copy at l = 2 leaked 0.35 uA of its 3.6 uA into the substrate at 125 C, which in this model happens at l = 2 only, and the fingered 4x copies (w=16 nf=4 against w=4) gave 3.2 to 3.6x on the N side and 3.8 to 5.0x on the P side, varying with the corner. The 4x copy also loaded the 1 uA diode node enough to put a second pole below the loop's crossover, so the replica drain swung by -127 to +69 mV at turn-on. Identical 1:1 instances at l = 1 replaced the mirrors, and the counted charge is now 0.95 to 0.99 of the ideal replica charge over the corners. Mirrors at l = 4 rang worse, and a flipped-voltage-follower loop with a PMOS pass device lost 15 to 35% of the count because its gate slews at only about 0.4 V/ns from its parked level. Bound-ended conductions now lie within 2.505 to 2.86 nC at 2.3, 2.6 and 3.0 V at the three corners; at 2.3 V the bound ends one N conduction at tt and ff_hot and none at ss_cold, where the largest natural conduction carries 2.72 nC, so the rows are judged at 2.6 and 3.0 V.
+
+N-side conduction latch lost to its own done flag
+-------------------------------------------------
+
+With the loop held off at 2.3 V and 10 mA the conversion ratio fell from 1.656 to 1.480 at tt and 1.447 at ff_hot (vcr bench), and the ripple at ff_hot, 2.3 V and 10 mA reached 126 mV (regulation bench). A run with the latch nodes saved showed that the N switch missed one half-cycle in two or three although its request rose on time and the half-cycle was enabled. The flag that allows one conduction a half-cycle was set by a PMOS whose gate was the latch node itself, so it fired once that node had fallen by one threshold, about 1 V, and cut the latch's set stack before the latch inverter had flipped; the keeper then restored the node. The ratio had already fallen when the present sample-and-holds were merged (1.642 before, 1.571 after, at tt, on the commits of either side); which of their loads moved the race was not traced. The flag is now set from the driver's inverted latch output, as on the P side, so it can only follow a latch that has flipped. The vcr bench then gives 1.651 at tt, and the charge bound still ends conductions at 2.514 to 2.859 nC at the three corners (charge-bound bench).

@@ -76,7 +76,7 @@ xqkn qb q vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4
 
 * one conduction per half-cycle, which for this side ends at the rising crossing
 xdz done zc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears while ac is above vmid
-xdq done qb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ set by the conduction
+xdq done up_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ set once the latch has flipped; from qb it raced the set stack and lost conductions
 xdi done done_n vout vss gate_inv
 xdk done done_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper
 xdkn done done_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper
