@@ -131,3 +131,13 @@ N-side conduction latch lost to its own done flag
 -------------------------------------------------
 
 With the loop held off at 2.3 V and 10 mA the conversion ratio fell from 1.656 to 1.480 at tt and 1.447 at ff_hot (vcr bench), and the ripple at ff_hot, 2.3 V and 10 mA reached 126 mV (regulation bench). A run with the latch nodes saved showed that the N switch missed one half-cycle in two or three although its request rose on time and the half-cycle was enabled. The flag that allows one conduction a half-cycle was set by a PMOS whose gate was the latch node itself, so it fired once that node had fallen by one threshold, about 1 V, and cut the latch's set stack before the latch inverter had flipped; the keeper then restored the node. The ratio had already fallen when the present sample-and-holds were merged (1.642 before, 1.571 after, at tt, on the commits of either side); which of their loads moved the race was not traced. The flag is now set from the driver's inverted latch output, as on the P side, so it can only follow a latch that has flipped. The vcr bench then gives 1.651 at tt, and the charge bound still ends conductions at 2.514 to 2.859 nC at the three corners (charge-bound bench).
+
+Ripple at full load with the charge bound
+-----------------------------------------
+
+Once every N half-cycle conducted again (previous note), the ripple at 10 mA rose to 51.8 to 64.2 mV between 2.3 and 3.0 V at tt (``make sweep-ripple``, recorded in Ripple over the link amplitude) and to 61.8 mV at 2.7 V, ss_cold, against 60 mV. A run at 2.7 V, ss_cold, with the control signals saved shows the mechanism. Every conduction ends at the bound and moves the output by about 27 mV, the skip decision waits for the next zero crossing, and the 10 mV hysteresis adds to that, so the output moves over about two conduction steps and the hysteresis. On top of that the N conductions carried 2.81 nC and the P conductions 2.39 nC on average (integrated coil current), VMID sat 53 mV above VOUT/2, and the balance comparator held mid_hi for 58% of the time, so a skipped cycle was often followed by a half-cycle without N and the probe's deepest dips came there. The stiff-output charge-bound bench gives the same order, P 2.51 to 2.63 nC and N 2.72 to 2.86 nC at tt and ss_cold, so the bound's two sides differ by about 10%. An attempt to equalise them by scaling the integrating gates (P by +4.5%, N by -6%) brought the bench to P 2.59 to 2.82 nC and N 2.54 to 2.72 nC and the whole-circuit averages at 3.0 V, tt to 2.59 and 2.56 nC, but VMID then sat 48 mV below VOUT/2 with mid_lo held 26% of the time, and the ripple did not fall (62.1 against 61.8 mV at 2.7 V, ss_cold; 64.7 against 63.6 mV at 3.0 V, tt), so it was not kept. The regulation bench's solver setting also matters here: at 3.0 V, 10 mA, tt, the default truncation tolerance gave 59.8 mV where the benches' trtol of 20 gives 63.6 mV, more than the 1 to 3 mV found when that setting was chosen. The row stays open; the remaining levers are a lower bound, which the architecture's window of 2.4 to 3.0 nC does not allow, a shorter path from the skip comparator to the next conduction, and a balance rule that acts less often.
+
+Reverse bench lead-in counted in updates
+----------------------------------------
+
+At ss_cold the P side received only 11 updates in the 6 us lead-in of the reverse bench, because the sample-and-hold skips its update after every bound-ended conduction and the skip loop drops many half-cycles, and its trend over the last ten readings was 10.3 mV, just over the 10 mV limit, so the nominal sample gave no figure (unsettled ratio 2.9%). At ff_hot only nine N conductions before the skip were ended by the comparator, fewer than the ten readings the trend needs, and the run failed its measurement. The architecture asks for a lead-in of twice the lock time counted in updates, about 20 updates, which at this update rate needs about 11 us of lead-in, about 5 us more switching in each of the 40 runs of the row (near 130 CPU minutes). That does not fit the CI budget with the present netlist, so the bench keeps its 6 us lead-in and the row stays open.
