@@ -3,28 +3,13 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, column, crossing_time, read_wave  # noqa: E402
+from measure import MeasureError, column, crossing_time, read_wave, value_at  # noqa: E402
 
 READ_BEFORE = 2e-9
 SLEW_RATIO = 0.8
 SMALLEST_STEP = 2e-3
 RATIOS = 4
 DITHER = 3e-3
-
-
-def interpolate(time, values, moment):
-    if not time[0] <= moment <= time[-1]:
-        raise MeasureError(f"no waveform at {moment:g} s")
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= moment:
-            low = middle
-        else:
-            high = middle
-    span = time[high] - time[low]
-    fraction = (moment - time[low]) / span if span > 0 else 0.0
-    return values[low] + fraction * (values[high] - values[low])
 
 
 def turn_ons(wave, side, after):
@@ -72,9 +57,9 @@ def readings(wave, side):
     for moment in moments:
         read = moment - READ_BEFORE
         if side == "p":
-            values.append(interpolate(time, vout, read) - interpolate(time, vea, read))
+            values.append(value_at(time, vout, read) - value_at(time, vea, read))
         else:
-            values.append(interpolate(time, vea, read) - interpolate(time, vss, read))
+            values.append(value_at(time, vea, read) - value_at(time, vss, read))
     limited = [limited_between(wave, side, start, stop) for start, stop in zip(moments, moments[1:])]
     return values, limited
 

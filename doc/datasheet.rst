@@ -65,7 +65,7 @@ The reverse-charge figure is, on each switch, the larger of the reverse share of
 Results
 -------
 
-All figures are from the sign-off run of this revision, on the schematic netlists with junction areas and estimated wire loads. The README holds the full table with its status; the main figures are repeated here.
+All figures are from the clean-clone sign-off run of this revision, on the schematic netlists with junction areas and estimated wire loads; none comes from an extracted layout or from a model. The README holds the full table with its status; the main figures are repeated here.
 
 .. list-table::
    :header-rows: 1
@@ -78,48 +78,60 @@ All figures are from the sign-off run of this revision, on the schematic netlist
      - Limit
    * - Output level
      - 1 to 10 mA, 2.3 and 3.0 V link
-     - 3.300 to 3.314 V
-     - 3.308 to 3.325 V
-     - 3.272 to 3.285 V
+     - 3.302 to 3.317 V
+     - 3.309 to 3.326 V
+     - 3.270 to 3.286 V
      - 3.2 to 3.4 V
    * - Ripple, 20 MHz probe
      - 1 to 10 mA, 2.3 and 3.0 V link
-     - 22 to 49 mV
-     - 27 to 57 mV
-     - 25 to 49 mV
+     - 30 to 62 mV
+     - 30 to 59 mV
+     - 28 to 76 mV
+     - 60 mV
+   * - Ripple, 20 MHz probe
+     - 10 mA, 2.5 and 2.7 V link
+     - 62 and 63 mV
+     - 61 and 58 mV
+     - 63 and 74 mV
      - 60 mV
    * - VCR at the pins, loop off
      - 2.3 V, 10 mA
-     - 1.656
-     - 1.640
-     - 1.648
+     - 1.649
+     - 1.662
+     - 1.651
      - 1.6
    * - PCE
      - 2.3 V, 5 mA
-     - 86.6%
      - 85.5%
-     - 83.4%
+     - 87.6%
+     - 84.7%
      - 75%
    * - Quiescent current
      - 3.3 V, 0.5 V link
-     - 142 uA
+     - 156 uA
      -
      -
      - 300 uA
    * - Offset loop lock
      - loop off, 2.3 V, 10 mA, worse start
-     - 10 cycles
-     - 101 cycles
-     - 6 cycles
+     - 13 cycles
+     - 9 cycles
+     - 9 cycles
      - 50 cycles
+   * - Charge of a bound-ended conduction
+     - output held at 3.3 V, 2.6 and 3.0 V link
+     - 2.59 to 2.77 nC
+     - 2.52 to 2.86 nC
+     - 2.66 to 2.74 nC
+     - 2.4 to 3.0 nC
    * - Peak output, loop off
      - 3.0 V, 1 mA
-     - 4.79 V
-     - 4.70 V
-     - 4.83 V
+     - 4.82 V
+     - 4.77 V
+     - 4.74 V
      - 4.8 V
 
-The reverse-charge figure after a skip is not yet valid (no sample settled to the 5 mV criterion), and the start-up time is given in the README.
+The ripple at 10 mA misses its limit on the stronger links, the reverse-charge figure after a skip has no valid value yet, and the start-up does not complete at ss -40 C; the README gives these with the start-up time.
 
 Blocks
 ------
@@ -129,33 +141,36 @@ Blocks
 
    * - Block
      - Function
-     - Supply current at 3.3 V, tt (skip_cmp, startup and bandgap from their block benches; the others are the mirrored bias currents of the netlist, not measured)
+     - Supply current at 3.3 V, tt, from the block bench named beside it, otherwise from the mirrored bias currents of the netlist, not measured
    * - switch_p, switch_n
      - 6 mm PMOS and 2 mm NMOS switches (1.15 and 1.1 ohm at tt in a DC check with 0.1 V across the full switch widths), well selection, passive gate network
      - Passive network only
    * - cmp_p, cmp_n
-     - Common-gate comparator with switched offset current, current-limit trip against a switch replica, conduction logic, tapered gate driver
-     - About 40 uA each
+     - Common-gate comparator with steered offset current, charge bound from a held-drain series replica of the switch into a MOS gate capacitor, conduction latch, tapered gate driver
+     - About 24 uA each (comparator supply-current block bench)
    * - sh_p, sh_n
-     - Track and hold on the turn-off edge, five-transistor error amplifier, 2 pF hold capacitor, offset-lock switches
-     - About 4 uA each
+     - Track and hold on the turn-off edge, coupled five-transistor error amplifier parked on a copy of VEA, fixed update pulse of about 20 ns, hold capacitor of 0.4 pF (P) and 0.46 pF (N), offset-lock switches
+     - About 5 uA each (mirrored bias currents of the netlist, not measured)
    * - skip_cmp
      - Compensated divider and hysteretic two-stage comparator, 10 mV hysteresis at VOUT
-     - 17 uA
+     - 15 to 17 uA (skip comparator block bench)
+   * - bal_cmp
+     - Window comparator of VMID against VOUT/2 from a divider, thresholds at plus and minus 60 mV with 10 mV of hysteresis, 28 to 43 ns
+     - 4.7 uA (balance comparator block bench)
    * - zcd
      - Zero-crossing comparator of AC against VMID
      - 8 uA
    * - startup
      - Threshold-stack PGOOD detector with Schmitt trigger, temperature-compensated OV trip
-     - 2.3 uA
+     - 2.3 uA (start-up block bench)
    * - bias
      - Beta-multiplier reference current with start-up
      - 2 uA
    * - bandgap
      - Bandgap reference with start-up and REF_OK flag
-     - 13 uA
+     - 13 uA (bandgap block bench)
    * - logic
-     - skip_ctrl as 5 V gates: skip decision and two flip-flops clocked by the zero crossings
+     - skip_ctrl as 5 V gates: skip decision, balance rule and two flip-flops clocked by the zero crossings
      - Leakage
 
 Known limitations
@@ -163,9 +178,12 @@ Known limitations
 
 The items below are open and listed in ``signoff/pending``.
 
-- From a discharged output the rectifier reaches regulation at every corner, but it overshoots before REF_OK rises, so the start-up row is not met. With a 10 mA load the passive level stops at 2.34 V, below the PGOOD threshold.
-- After a skip on the weak link the N side can stay at its current limit, and the offset voltage moves by more than 5 mV between updates, so the reverse-charge row has no value yet.
-- The current limit trips 7 to 15 ns late, at 200 to 225 mA, outside the intended 150 to 200 mA window.
+- At 10 mA on links from 2.4 to 3.0 V the ripple is 58 to 76 mV over the corners against 60 mV, because every conduction ends at the charge bound and steps the output by about 27 mV, and the balance rule then blocks some half-cycles.
+- From a discharged output the rectifier reaches regulation at tt and ff_hot, with an overshoot before REF_OK rises, but at ss -40 C the output stops near 0.7 V. With a 10 mA load the passive level stops at 2.34 V, below the PGOOD threshold.
+- The reverse-charge row has no value: most runs have too few comparator-ended conductions or an unsettled offset before the skip, and at the release of a skip the P switch can conduct about 0.9 nC backwards for 3.5 ns.
+- The update gain of the offset loops spreads from 0.29 to 0.92 over the corners against 0.3 to 0.5; the loops are stable and lock within 10 updates.
+- The peak output with the loop held off reaches 4.82 V at tt against 4.8 V.
+- The die supply rings near 1 GHz, 1.73 V peak-to-peak at the die on the 3.0 V link at 10 mA.
 - The bandgap's VREF spreads by 4.9% (one sigma) with device mismatch, and REF_OK stays low in about a quarter of mismatch samples (300-sample run at tt in the block bench).
 - The active diodes are not yet drawn, so no figure comes from an extracted layout.
 - The real-number model, the logic's own bench and the stock-flow run of skip_ctrl are not built.

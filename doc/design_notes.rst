@@ -141,3 +141,8 @@ Reverse bench lead-in counted in updates
 ----------------------------------------
 
 At ss_cold the P side received only 11 updates in the 6 us lead-in of the reverse bench, because the sample-and-hold skips its update after every bound-ended conduction and the skip loop drops many half-cycles, and its trend over the last ten readings was 10.3 mV, just over the 10 mV limit, so the nominal sample gave no figure (unsettled ratio 2.9%). At ff_hot only nine N conductions before the skip were ended by the comparator, fewer than the ten readings the trend needs, and the run failed its measurement. The architecture asks for a lead-in of twice the lock time counted in updates, about 20 updates, which at this update rate needs about 11 us of lead-in, about 5 us more switching in each of the 40 runs of the row (near 130 CPU minutes). That does not fit the CI budget with the present netlist, so the bench keeps its 6 us lead-in and the row stays open.
+
+Reverse conduction at the release of a skip
+-------------------------------------------
+
+Eight of the 40 runs of the reverse row print figures of 4.5e4 to 1.7e5% (samples 1, 7, 8, 18, 19 and 20 at ss_cold and 18 and 20 at ff_hot, sign-off run of this revision), and two more fail with a conduction that carries no forward charge. In samples 1, 7 and 8 at ss_cold, the ones examined, the first P conduction after the 2 us EN pulse started about 115 ns after EN returned, lasted 3.5 ns and carried 0.91 nC backwards against 0.001 to 0.002 nC forward. The next P conduction, 170 ns later, was normal and ended at the charge bound. The P switch was therefore turned on while AC was still below VOUT, and the zero-current reset, blanked for about 5 ns after turn-on, ended it. The saved nodes of the reverse bench do not show the comparator's enable and request, so the mechanism is not confirmed; a set of the conduction latch by a request left over from the disabled comparator, as its enable rises, fits what was seen. The fix to try is a set enable that lags the comparator enable by a few nanoseconds, which costs nothing because the conduction itself comes a quarter cycle after the crossing that enables it.

@@ -21,19 +21,19 @@ Plan review
      - High
      - Stiff Thevenin link (5 ohm) across a 1 uH, 551 pF, Q = 30 coil, and a current limit sensed against a switch replica that ends a conduction at 150 to 200 mA.
      - Rows ripple and vout_level at 2.3 and 3.0 V; a recorded run with the limit disabled.
-     - Met on the schematic at tt, ss_cold and ff_hot: ripple 22 to 57 mV. With the limit disabled (make record-no-limit, tt) the ripple at 3.0 V is 67.1 mV at 1 mA and 91.3 mV at 10 mA.
+     - The peak trip is replaced by a charge bound (E6). With it the ripple rows are unmet at 3.0 V and 10 mA: 61.8, 59.0 and 76.0 mV at tt, ss_cold and ff_hot (sign-off run of this revision), listed. With the peak trip disabled (make record-no-limit, tt, an earlier revision) the ripple at 3.0 V was 67.1 mV at 1 mA and 91.3 mV at 10 mA; that record was not rerun with the charge bound.
    * - D2
      - Skip decision latency (up to 127 ns) left out of the ripple budget.
      - High
      - Latency included in the budget model.
      - Row ripple at 10 mA, both links, every corner.
-     - Met on the schematic at every corner: 49.1, 57.1 and 49.2 mV at 3.0 V and 10 mA (tt, ss_cold, ff_hot).
+     - Unmet at 3.0 V and 10 mA in this revision: 61.8, 59.0 and 76.0 mV (tt, ss_cold, ff_hot, sign-off run), listed with the ripple row; 49.1, 57.1 and 49.2 mV with the peak trip of the first circuit.
    * - D3
      - Start-up locked near 1 V because passive mode tied each gate to its well, as a skip does.
      - High
      - Passive mode is its own state: the comparators release the gates and a passive network in each switch block biases them.
      - Row startup at every corner; the passive bench of the switch blocks.
-     - Partly: from 0 V the rectifier reaches regulation at every corner in 35.3 us (tt) and 19.9 us (ff_hot), but 53.8 us at ss_cold against 50 us, because REF_OK is late and the output overshoots before it; open.
+     - Partly: from 0 V the rectifier reaches regulation in 47.2 us at tt and 17.6 us at ff_hot, but at ss_cold the output stops near 0.7 V (sign-off run of this revision); open, listed.
    * - D4
      - Passive level (1.8 to 2.06 V) below the hand-over threshold at ss -40 C.
      - High
@@ -45,31 +45,31 @@ Plan review
      - High
      - Reference-free overvoltage trip (OV, about 4.4 V) in the start-up detector forces a skip in every mode.
      - Project row ov_peak: peak output with REG_EN low at 3.0 V and 1 mA, at most 4.8 V.
-     - Met at tt (4.79 V) and ss_cold (4.70 V); 4.83 V at ff_hot, open. The start with REF_OK held low is not built.
+     - 4.82 V at tt, unmet, 4.77 V at ss_cold and 4.74 V at ff_hot (sign-off run of this revision); open, listed. The start with REF_OK held low is not built.
    * - D6
      - Switch resistance and link too weak for 10 mA at 2.3 V, ff 125 C.
      - High
      - Stiff link and a switch budget of 1.2 ohm at tt (6 mm PMOS, 2 mm NMOS).
      - Rows vout_level and ripple at 2.3 V and 10 mA at ff_hot.
-     - Open: waits for the ff_hot runs of the regulation bench.
+     - Met at ff_hot: 3.270 V and 54.8 mV at 2.3 V and 10 mA (sign-off run of this revision).
    * - D7
      - Reverse-charge bench could not lock in its lead-in, and the run count overran CI.
      - High
      - The reverse row runs at 2.3 V and 10 mA where every half-cycle conducts; the bench prints no value unless VEA has settled; CPU time is printed by CI.
      - Row reverse_charge; the CPU report of .ci/run.
-     - Built: the bench prints no value unless VEA settled, and .ci/run prints the CPU time of each bench. The row has no value yet, because VEA never settled to 5 mV (pending).
+     - Built: the bench prints no value unless VEA settled, and .ci/run prints the CPU time of each bench. The row still has no value (E4), listed.
    * - D8
      - The reverse-charge figure could not fail on a strong link.
      - Medium
      - The figure counts the first comparator-ended conduction after the skip, at 2.3 V and 10 mA.
      - A recorded run with VEA held at its reset value must give more than 10%; later a planted fault.
-     - Recorded (make record-vea-held, tt, schematic): with VEA held at its reset value the conductions before the skip return 27 to 36% (P) and 16 to 21% (N) of their forward charge, and the first comparator-ended N conduction after the skip returns 19.2%; every P conduction in the 1.6 us after the skip ended at the limit. The planted fault is not built.
+     - Recorded (make record-vea-held, tt, schematic, this revision): with VEA held at its zero-offset end the figure is 33.6%, from the worst of the last five P conductions before the skip (the first comparator-ended conductions after it return 27.6% on P and 20.6% on N). The planted fault of the offset loop is hold_cap_by_side (review of the first circuit, E3), and the sign-off run catches it.
    * - D9
      - The sampled error is smaller than the gate feedthrough when sampled after turn-off.
      - Medium
      - The switch voltage is sampled at the start of the turn-off edge, while the channel conducts.
      - Row offset_loop_lock at ss_cold and ff_hot, and with the extracted AC node once drawn.
-     - Met at tt (10 cycles) and ff_hot (6); 101 cycles at ss_cold from the no-offset start, open. The extracted AC node waits for the layout.
+     - Met on the schematic at every corner: 13, 9 and 9 cycles at tt, ss_cold and ff_hot (sign-off run of this revision). The extracted AC node waits for the layout.
    * - D10
      - Conduction loss taken from the wrong pulse shape.
      - Medium
@@ -100,12 +100,12 @@ A second reading of the plan found the cases below. Nothing was simulated for th
      - Between the tested link amplitudes the limit does not trip, and a full conduction steps the output by about 63 mV.
      - Bound the charge of a conduction, or show the ripple between 2.6 and 2.9 V.
      - Ripple runs from 2.6 to 2.9 V.
-     - Open, listed: not built.
+     - Built: the rows vout_level_mid_link and ripple_mid_link at 2.5 and 2.7 V and the recorded sweep from 2.3 to 3.0 V; the ripple is unmet (E6), listed.
    * - R3
      - Current-limited conductions make the capacitor midpoint drift on a strong link.
      - Favour the half-cycle that charges the lower capacitor, from a VMID against VOUT/2 comparison.
      - A 3.0 V, 10 mA run of 100 us from an unbalanced stack.
-     - Open, listed: not built.
+     - Built as the balance comparator and rule (E5); the run became the 30 us midpoint row of the revised plan, met at tt (2.13%, sign-off run of this revision) and recorded at ss_cold (2.13%).
    * - R4
      - The start-up figure ignored overshoot and a late REF_OK.
      - Start-up time is the last entry into the band of 98 to 102% of the regulated level, and a run that does not end regulating counts the whole run.
@@ -116,3 +116,108 @@ A second reading of the plan found the cases below. Nothing was simulated for th
      - OV from a device biased near its zero temperature coefficient, checked at every corner.
      - Block bench of the start-up detector at the three corners; a 3.0 V start from 0 V checking the peak output.
      - Partly handled: the block bench gives 4.17 to 4.49 V at the three corners, but 4.69 V at ss 125 C; the 3.0 V start is not built.
+
+Review of the first circuit
+---------------------------
+
+The first transistor-level circuit was read netlist by netlist, its reverse and offset-loop benches were rerun at tt and ss -40 C with the waveforms kept, and the revised plan was read once more (cases F1 to F5). Every status below names the run that gave it: "sign-off run" is the clean-clone run of ``.ci/run`` on this revision, on the schematic netlists; a block bench or a single bench run is named where it stands alone. Cases E1, E7 to E9, E13 and F1 to F3 belong to the reference, protection and start-up work and were not worked in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 20 20
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - Bandgap mismatch (59 mV one sigma) moves VOUT out of its window and leaves REF_OK low in 77 of 300 samples at tt.
+     - No mirror between the core and VREF, a larger delta Vbe, long matched devices, REF_OK with four sigma of margin.
+     - Bandgap bench over 300 samples at tt; a regulation-threshold row over 50 samples at each corner.
+     - Open, listed (bandgap_mismatch): not worked in this revision.
+   * - E2
+     - The P-side error amplifier is starved at ss -40 C (tail at 6 nA), so the P loop needs 101 cycles to lock.
+     - The amplifier input is coupled through 0.25 pF and held one Vgs from its rail while the switch conducts, so the pair stays in saturation at every corner.
+     - Row offset_loop_lock at every corner; the update gain at each corner from the update-gain bench.
+     - Met for the lock: offset_loop_lock 13, 9 and 9 cycles at tt, ss_cold and ff_hot (sign-off run), against 101 cycles at ss_cold before. The update gain is printed at each corner (next row).
+   * - E3
+     - The update window stays open for 100 to 140 ns from an amplifier output at a rail, so the update is a slew-limited dump, and the sample switch injects about 18 mV.
+     - A fixed update pulse of about 20 ns, the amplifier output parked on a unity-gain copy of VEA between updates, a half-size dummy on the sample switch and an identical transfer from a held copy of the rail into the other input.
+     - Project rows update_gain_p and update_gain_n (0.3 to 0.5) and lock_updates_p and lock_updates_n (at most 10 updates) at every corner; the offset_loop and reverse rows; VEA spread and trend printed by the reverse bench.
+     - Partly: lock_updates_p 10, 7 and 10 and lock_updates_n 8, 5 and 9 updates at tt, ss_cold and ff_hot, met; update gain P 0.467, 0.870 and 0.327, N 0.430, 0.916 and 0.290, so update_gain_p misses at ss_cold and update_gain_n at ss_cold and ff_hot, listed with three recorded attempts (sign-off run). Every gain is below 2, where the sampled loop is stable.
+   * - E4
+     - The reverse figure read VEA where the die ground rings, gave no value on a locked loop, and could pass a frozen loop; the lead-in was 27 cycles.
+     - The figure is the larger of the first comparator-ended conduction after the skip and the worst of the last five before it, VEA is read 2 ns before turn-on against its own rail, the lock check is a ten-update trend under 10 mV, and the lead-in starts VEA at the middle of its range.
+     - Row reverse_charge at ss_cold and ff_hot over 20 samples; the recorded VEA-held run must exceed 10%; the measurement's tests.
+     - Built and tested (tests of the measurement); the row has no value: 24 of 40 runs are unsettled or have fewer than ten comparator-ended conductions before the skip, and five valued runs read 7.4e4 to 1.7e5% from a reverse P conduction at the release of the skip (sign-off run), listed. The VEA-held recorded run (make record-vea-held, tt) gives 33.6%, above 10%.
+   * - E5
+     - After a skip the midpoint drifts: N conductions end at the limit and the imbalance grows to 102 mV (tt, 2.3 V, 10 mA).
+     - bal_cmp flags VMID beyond plus and minus 60 mV of VOUT/2, and the logic then enables only the half-cycle that charges the lower capacitor (logic netlist and rtl/skip_ctrl.sv).
+     - Project row midpoint_balance at tt (30 us, 3.0 V, 10 mA, started 0.3 V off balance), recorded at ss_cold; comparator-ended N conductions after the skip in the reverse bench; a 1 ms record on the model.
+     - Met at tt: midpoint_balance 2.13% (sign-off run); recorded at ss_cold, 2.13% (make record-midpoint). The 1 ms record on the model is not built. In the reverse bench the first comparator-ended N conduction after the skip returns 0.02 to 5.1% of its charge in the 25 runs that reach it (sign-off run), so the N side no longer stays at its limit after a skip.
+   * - E6
+     - The peak trip is 7 to 15 ns late, so a full conduction between 2.6 and 2.9 V carries up to 5.9 nC, while its 150 mA threshold cuts recovering conductions at 2.3 V.
+     - A charge bound: a held-drain series replica of each switch charges a MOS gate capacitor, and the conduction ends when the count reaches the bound, with the charge of the decision delay counted ahead by a series resistor.
+     - Locked rows vout_level_mid_link and ripple_mid_link; project rows charge_bound_low and charge_bound_high at 2.6 and 3.0 V; ``make sweep-ripple`` at tt.
+     - Bound met: 2.516 to 2.859 nC at 2.6 and 3.0 V at every corner (charge-bound bench, sign-off run). vout_level_mid_link met; ripple_mid_link unmet, 58.3 to 74.4 mV, and the main ripple row now misses at 3.0 V and 10 mA (61.8 mV at tt, 76.0 mV at ff_hot), listed; the sweep at tt gives 51.8 mV at 2.3 V and 60.8 to 64.2 mV from 2.4 to 3.0 V.
+   * - E7
+     - A 10 mA load holds the output in passive mode below the PGOOD threshold after a drop-out or a cold start at ss -40 C.
+     - The controller working from 1.8 V, the hand-over at 2.0 and 2.2 V.
+     - Start from 0 V and 5 us drop-out at 2.3 V and 330 ohm at ss_cold; a passive-level run at ss -40 C.
+     - Open, listed (passive_start, passive_level_row): not worked in this revision.
+   * - E8
+     - OV trip 4.17 to 4.69 V over corners, and the loop-off peak reaches 4.83 V at ff_hot.
+     - A temperature-compensated trip behind a 5 to 10 ns filter that ends the conduction in progress.
+     - ov_peak at every corner; a 3.0 V start from 0 V.
+     - Open, listed (ov_peak, ov_start): not worked in this revision.
+   * - E9
+     - The bias start-up path never releases, so the bias current follows VOUT.
+     - A start-up path that turns fully off.
+     - Bias block bench from 2 to 4.8 V and at 10 us and 1 ms ramps.
+     - Open: not worked in this revision.
+   * - E10
+     - The benches flatter the circuit: a balanced stack held by a fixture, a full-offset N start that is lost, matched devices as copies made with m, two-analysis decks counted at half.
+     - The midpoint run of E5; the offset-loop starts held by a fixture switch on VEA until the link starts; matched devices as separate instances; CPU counted from the whole ngspice process.
+     - The offset_loop bench prints VEA at its first conduction; CI prints the CPU of each bench.
+     - Done: the midpoint row stands; the offset-loop bench holds both starts (VEA read against its own rail at the first conduction: P 0.549 and 1.749 V, N 0.350 and 1.449 to 1.450 V at every corner, sign-off run); matched devices are separate instances in every block; the CPU report takes each run's whole-process time.
+   * - E11
+     - The die supply rings near 1 GHz: 713 mV peak-to-peak at the capacitor pin after the switch edges (3.0 V, 5 mA, tt).
+     - The full-band figure at the die is printed; damping on the die if it threatens the rating or the load.
+     - A ringing bench that resolves the ringing (stretch row ripple_die, tt); ov_peak read at the die.
+     - Printed, not damped: 1731 mV peak-to-peak at the die and 582 mV at the capacitor pin on the 3.0 V link at 10 mA (ringing bench, tt, sign-off run); open, listed (die_ringing). ov_peak still reads the output pin.
+   * - E12
+     - The clean-clone CI took 69 minutes on 8 cores, the reverse row 185 to 286 CPU minutes.
+     - A faster netlist and solver settings that each bench's accuracy check accepts.
+     - .ci/run prints its duration and each bench's CPU time.
+     - Open: the clean-clone CI took 108 minutes on 8 cores and 757 CPU minutes, the reverse row 334 CPU minutes; the CPU report of .ci/run counts each run's whole process. Solver settings (gear, KLU, reltol 2e-3, trtol 20) cut the cost of a switching run, but the netlist was not made fast enough for the reverse row's 210 CPU minute budget.
+   * - E13
+     - ``make test`` needs pytest, which only .ci/run installs.
+     - The test command installs what it uses, or uses the standard library.
+     - ``make test`` in a clean clone with an empty HOME.
+     - Open: not worked in this revision.
+   * - F1
+     - The level order cannot be met at full load with a controller that needs 2.2 V.
+     - The controller works from 1.8 V at ss -40 C, PGOOD at 2.0 and 2.2 V.
+     - As E7.
+     - Open: not worked in this revision.
+   * - F2
+     - A late REF_OK lets the output overshoot, and the start-up row fails at ss -40 C.
+     - A reference-free regulation level of about 3.45 V until REF_OK, or REF_OK before VOUT reaches 3.3 V.
+     - Row startup at every corner.
+     - Open, listed (startup): not worked in this revision.
+   * - F3
+     - An OV trip below 3.95 V would end conductions in the loop-off run through the die's ringing.
+     - OV senses through a 5 to 10 ns filter, trip between 4.05 and 4.4 V.
+     - Row vcr at every corner with the new OV; ov_peak and the 3.0 V start at the die.
+     - Open: the OV trip is unchanged in this revision.
+   * - F4
+     - No peak trip fits the conduction-limit window.
+     - A charge bound of 2.4 to 3.0 nC at every corner.
+     - As E6.
+     - Met in the charge-bound bench at 2.6 and 3.0 V (2.516 to 2.859 nC). In the whole circuit at 2.7 V, ss_cold, P conductions average 2.39 nC and N 2.81 nC, so the P side falls below the window there (design notes).
+   * - F5
+     - A 30 mV balance threshold blocks half-cycles and adds droop at full load.
+     - A threshold of plus and minus 60 mV.
+     - The ripple rows at 10 mA; the midpoint run; the balance comparator's block bench.
+     - Built: plus and minus 60 mV in the balance comparator's block bench. The ripple rows at 10 mA miss (E6); at 2.7 V, ss_cold, VMID sits about 53 mV above VOUT/2 and the comparator holds mid_hi 58% of the time, because the bound's two sides differ.
