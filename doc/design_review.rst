@@ -105,7 +105,7 @@ A second reading of the plan found the cases below. Nothing was simulated for th
      - Current-limited conductions make the capacitor midpoint drift on a strong link.
      - Favour the half-cycle that charges the lower capacitor, from a VMID against VOUT/2 comparison.
      - A 3.0 V, 10 mA run of 100 us from an unbalanced stack.
-     - Built as the balance comparator and rule (E5); the run became the 30 us midpoint row of the revised plan, met at tt (2.13%, sign-off run of this revision) and recorded at ss_cold (2.13%).
+     - Built as the balance comparator and rule (E5); the run became the 30 us midpoint row of the revised plan, met at tt (2.13%, sign-off run of this revision) and recorded at ss_cold (2.17%).
    * - R4
      - The start-up figure ignored overshoot and a late REF_OK.
      - Start-up time is the last entry into the band of 98 to 102% of the regulated level, and a run that does not end regulating counts the whole run.
@@ -155,7 +155,7 @@ The first transistor-level circuit was read netlist by netlist, its reverse and 
      - After a skip the midpoint drifts: N conductions end at the limit and the imbalance grows to 102 mV (tt, 2.3 V, 10 mA).
      - bal_cmp flags VMID beyond plus and minus 60 mV of VOUT/2, and the logic then enables only the half-cycle that charges the lower capacitor (logic netlist and rtl/skip_ctrl.sv).
      - Project row midpoint_balance at tt (30 us, 3.0 V, 10 mA, started 0.3 V off balance), recorded at ss_cold; comparator-ended N conductions after the skip in the reverse bench; a 1 ms record on the model.
-     - Met at tt: midpoint_balance 2.13% (sign-off run); recorded at ss_cold, 2.13% (make record-midpoint). The 1 ms record on the model is not built. In the reverse bench the first comparator-ended N conduction after the skip returns 0.02 to 5.1% of its charge in the 25 runs that reach it (sign-off run), so the N side no longer stays at its limit after a skip.
+     - Met at tt: midpoint_balance 2.13% (sign-off run); recorded at ss_cold, 2.17% (make record-midpoint). The 1 ms record on the model is not built. In the reverse bench the first comparator-ended N conduction after the skip returns 0.02 to 5.1% of its charge in the 25 runs that reach it (sign-off run), so the N side no longer stays at its limit after a skip.
    * - E6
      - The peak trip is 7 to 15 ns late, so a full conduction between 2.6 and 2.9 V carries up to 5.9 nC, while its 150 mA threshold cuts recovering conductions at 2.3 V.
      - A charge bound: a held-drain series replica of each switch charges a MOS gate capacitor, and the conduction ends when the count reaches the bound, with the charge of the decision delay counted ahead by a series resistor.

@@ -40,7 +40,7 @@ Every figure below comes from the clean-clone run of `.ci/run` on this revision 
 | offset_loop_lock, worse of two starts | at most 50 cycles | 13 | 9 | 9 | met |
 | bias_startup, 10 us and 1 ms ramps | at most 10 us | 4.5 | 5.8 | 2.8 | met |
 | ov_peak (project row), loop off, 3.0 V, 1 mA | at most 4.8 V | 4.82 | 4.77 | 4.74 | unmet at tt |
-| midpoint_balance (project row), 3.0 V, 10 mA, 0.3 V off balance | at most 5% | 2.13 | 2.13 (`make record-midpoint`) | | met |
+| midpoint_balance (project row), 3.0 V, 10 mA, 0.3 V off balance | at most 5% | 2.13 | 2.17 (`make record-midpoint`) | | met |
 | charge_bound_low and _high (project rows), 2.6 and 3.0 V | 2.4 to 3.0 nC | 2.591 to 2.774 | 2.516 to 2.859 | 2.655 to 2.736 | met |
 | update_gain_p (project row), 2.3 V | 0.3 to 0.5 | 0.467 | 0.870 | 0.327 | unmet at ss_cold |
 | update_gain_n (project row), 2.3 V | 0.3 to 0.5 | 0.430 | 0.916 | 0.290 | unmet at ss_cold and ff_hot |
