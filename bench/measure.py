@@ -201,8 +201,8 @@ def turn_on_time(wave, window, side):
     return time[start - 1] + fraction * (time[start] - time[start - 1])
 
 
-def vea_readings(wave, windows, side, lead=2e-9):
-    """Held offset voltage, lead seconds before the turn-on of each window.
+def vea_readings(wave, windows, side, ahead=2e-9):
+    """Held offset voltage, ahead seconds before the turn-on of each window.
 
     Each VEA is read against the die rail its hold capacitor returns to: VOUT - VEA_P on the
     p side and VEA_N - VSS on the n side, so the supply's ripple does not enter the reading.
@@ -212,7 +212,7 @@ def vea_readings(wave, windows, side, lead=2e-9):
     rail = column(wave, "v(vout)") if side == "p" else die_ground(wave)
     readings = []
     for window in windows:
-        moment = turn_on_time(wave, window, side) - lead
+        moment = turn_on_time(wave, window, side) - ahead
         held = value_at(time, vea, moment) - value_at(time, rail, moment)
         readings.append(-held if side == "p" else held)
     return readings

@@ -137,10 +137,10 @@ Ripple at full load with the charge bound
 
 Once every N half-cycle conducted again (previous note), the ripple at 10 mA rose to 51.8 to 64.2 mV between 2.3 and 3.0 V at tt (``make sweep-ripple``, recorded in Ripple over the link amplitude) and to 61.8 mV at 2.7 V, ss_cold, against 60 mV. A run at 2.7 V, ss_cold, with the control signals saved shows the mechanism. Every conduction ends at the bound and moves the output by about 27 mV, the skip decision waits for the next zero crossing, and the 10 mV hysteresis adds to that, so the output moves over about two conduction steps and the hysteresis. On top of that the N conductions carried 2.81 nC and the P conductions 2.39 nC on average (integrated coil current), VMID sat 53 mV above VOUT/2, and the balance comparator held mid_hi for 58% of the time, so a skipped cycle was often followed by a half-cycle without N and the probe's deepest dips came there. The stiff-output charge-bound bench gives the same order, P 2.51 to 2.63 nC and N 2.72 to 2.86 nC at tt and ss_cold, so the bound's two sides differ by about 10%. An attempt to equalise them by scaling the integrating gates (P by +4.5%, N by -6%) brought the bench to P 2.59 to 2.82 nC and N 2.54 to 2.72 nC and the whole-circuit averages at 3.0 V, tt to 2.59 and 2.56 nC, but VMID then sat 48 mV below VOUT/2 with mid_lo held 26% of the time, and the ripple did not fall (62.1 against 61.8 mV at 2.7 V, ss_cold; 64.7 against 63.6 mV at 3.0 V, tt), so it was not kept. The regulation bench's solver setting also matters here: at 3.0 V, 10 mA, tt, the default truncation tolerance gave 59.8 mV where the benches' trtol of 20 gives 63.6 mV, more than the 1 to 3 mV found when that setting was chosen. The row stays open; the remaining levers are a lower bound, which the architecture's window of 2.4 to 3.0 nC does not allow, a shorter path from the skip comparator to the next conduction, and a balance rule that acts less often.
 
-Reverse bench lead-in counted in updates
+Reverse bench run-up counted in updates
 ----------------------------------------
 
-At ss_cold the P side received only 11 updates in the 6 us lead-in of the reverse bench, because the sample-and-hold skips its update after every bound-ended conduction and the skip loop drops many half-cycles, and its trend over the last ten readings was 10.3 mV, just over the 10 mV limit, so the nominal sample gave no figure (unsettled ratio 2.9%). At ff_hot only nine N conductions before the skip were ended by the comparator, fewer than the ten readings the trend needs, and the run failed its measurement. The architecture asks for a lead-in of twice the lock time counted in updates, about 20 updates, which at this update rate needs about 11 us of lead-in, about 5 us more switching in each of the 40 runs of the row (near 130 CPU minutes). That does not fit the CI budget with the present netlist, so the bench keeps its 6 us lead-in and the row stays open.
+At ss_cold the P side received only 11 updates in the 6 us run-up of the reverse bench, because the sample-and-hold skips its update after every bound-ended conduction and the skip loop drops many half-cycles, and its trend over the last ten readings was 10.3 mV, just over the 10 mV limit, so the nominal sample gave no figure (unsettled ratio 2.9%). At ff_hot only nine N conductions before the skip were ended by the comparator, fewer than the ten readings the trend needs, and the run failed its measurement. The architecture asks for a run-up of twice the lock time counted in updates, about 20 updates, which at this update rate needs about 11 us of run-up, about 5 us more switching in each of the 40 runs of the row (near 130 CPU minutes). That does not fit the CI budget with the present netlist, so the bench keeps its 6 us run-up and the row stays open.
 
 Reverse conduction at the release of a skip
 -------------------------------------------

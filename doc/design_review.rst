@@ -53,7 +53,7 @@ Plan review
      - Rows vout_level and ripple at 2.3 V and 10 mA at ff_hot.
      - Met at ff_hot: 3.270 V and 54.8 mV at 2.3 V and 10 mA (sign-off run of this revision).
    * - D7
-     - Reverse-charge bench could not lock in its lead-in, and the run count overran CI.
+     - Reverse-charge bench could not lock in its run-up, and the run count overran CI.
      - High
      - The reverse row runs at 2.3 V and 10 mA where every half-cycle conducts; the bench prints no value unless VEA has settled; CPU time is printed by CI.
      - Row reverse_charge; the CPU report of .ci/run.
@@ -147,8 +147,8 @@ The first transistor-level circuit was read netlist by netlist, its reverse and 
      - Project rows update_gain_p and update_gain_n (0.3 to 0.5) and lock_updates_p and lock_updates_n (at most 10 updates) at every corner; the offset_loop and reverse rows; VEA spread and trend printed by the reverse bench.
      - Partly: lock_updates_p 10, 7 and 10 and lock_updates_n 8, 5 and 9 updates at tt, ss_cold and ff_hot, met; update gain P 0.467, 0.870 and 0.327, N 0.430, 0.916 and 0.290, so update_gain_p misses at ss_cold and update_gain_n at ss_cold and ff_hot, listed with three recorded attempts (sign-off run). Every gain is below 2, where the sampled loop is stable.
    * - E4
-     - The reverse figure read VEA where the die ground rings, gave no value on a locked loop, and could pass a frozen loop; the lead-in was 27 cycles.
-     - The figure is the larger of the first comparator-ended conduction after the skip and the worst of the last five before it, VEA is read 2 ns before turn-on against its own rail, the lock check is a ten-update trend under 10 mV, and the lead-in starts VEA at the middle of its range.
+     - The reverse figure read VEA where the die ground rings, gave no value on a locked loop, and could pass a frozen loop; the run-up was 27 cycles.
+     - The figure is the larger of the first comparator-ended conduction after the skip and the worst of the last five before it, VEA is read 2 ns before turn-on against its own rail, the lock check is a ten-update trend under 10 mV, and the run-up starts VEA at the middle of its range.
      - Row reverse_charge at ss_cold and ff_hot over 20 samples; the recorded VEA-held run must exceed 10%; the measurement's tests.
      - Built and tested (tests of the measurement); the row has no value: 24 of 40 runs are unsettled or have fewer than ten comparator-ended conductions before the skip, and five valued runs read 7.4e4 to 1.7e5% from a reverse P conduction at the release of the skip (sign-off run), listed. The VEA-held recorded run (make record-vea-held, tt) gives 33.6%, above 10%.
    * - E5
