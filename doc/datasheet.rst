@@ -12,7 +12,7 @@ A comparator ends its conduction early by an offset that cancels its own delay. 
 
 The skip comparator compares a divided VOUT with the bandgap reference, with 10 mV of hysteresis at VOUT, so the skip loop is hysteretic. The balance comparator compares VMID with VOUT/2 and flags an imbalance beyond 60 mV either way. The control logic samples both at each zero crossing of AC against VMID and enables or skips the coming half-cycle, so a mode change happens only while AC is between the rails. When VMID is low, only the N side, which charges the lower capacitor, is enabled, and when it is high only the P side. During a skip the comparator input and the sampled node are tied to their rail and the error amplifier is disconnected from VEA, which floats undisturbed (offset locking). The first conduction after the skip therefore uses the offset that was locked before it.
 
-Each comparator also bounds the charge of a conduction. A series replica of the switch, about 1/4800 of its width, carries a copy of the switch current with its drain held at the rail by a small common-gate loop, and the copy charges a MOS gate capacitor. When the integrated charge reaches the bound, the conduction is ended at once with the driver's 2 ns edge, the switch stays off for the rest of the half-cycle, and the sample-and-hold skips its update. A conduction ended this way carries 2.5 to 2.9 nC at every corner on links from 2.6 to 3.0 V (charge-bound bench), which keeps the output step of one conduction near 30 mV on 94 nF.
+Each comparator also bounds the charge of a conduction. A series replica of the switch, about 1/4800 of its width, carries a copy of the switch current with its drain held at the rail by a small common-gate loop, and the copy charges a MOS gate capacitor. When the integrated charge reaches the bound, the conduction is ended at once with the driver's 2 ns edge, the switch stays off for the rest of the half-cycle, and the sample-and-hold skips its update. A conduction ended this way carries 2.5 to 2.9 nC at every corner on links from 2.6 to 3.0 V (charge-bound bench, clean-clone sign-off run, schematic), which keeps the output step of one conduction near 30 mV on 94 nF.
 
 While PGOOD is low the comparators release the gates and the passive network in each switch block biases them: a logic signal made from AC ties each gate to its rail on the reverse side and to a bias node, held about 0.6 of a replica threshold from the rail by a follower and a 20 pF capacitor, on the conducting side. PGOOD low also resets each VEA to the middle of its range. The overvoltage trip (OV, about 4.4 V) forces a skip in every mode.
 

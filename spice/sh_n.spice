@@ -79,7 +79,7 @@ xu2 upd_n upd vout vss gate_inv
 xup eo upd vea vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum charge into vea
 xud vea upd_n vea vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ half of xup takes back its channel charge
 xpk eo upd_n park vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
-xcomp vea vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2  $ 0.46 pF, an update gain near 0.45 at tt with the pulse
+xcomp vea vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2  $ 0.46 pF, with the pulse an update gain of 0.43 at tt (update-gain bench); 0.6 pF gave 0.36 and 12 updates to lock
 
 * middle of the range while pgood is low, from a copy of the offset device at half its current
 xvr ref ref vrs vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy of the comparator's offset device
