@@ -330,7 +330,7 @@ def bias_settle(wave, threshold=2.5, band=0.01):
 
 def main(argv):
     if len(argv) != 2:
-        raise MeasureError("usage: measure.py startup|reverse|offset_loop|bias_start")
+        raise MeasureError("usage: measure.py startup|dropout|reverse|offset_loop|bias_start")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     kind = argv[1]
     if kind == "startup":
@@ -341,6 +341,24 @@ def main(argv):
         ref_ok = crossing_time(wave["time"], column(wave, "v(xdut.ref_ok)"), 0.5 * final)
         if ref_ok is not None:
             print(f"t_ref_ok_us = {ref_ok * 1e6:.4g}")
+    elif kind == "dropout":
+        wave = read_wave(os.path.join(folder, "wave.txt"))
+        link = column(wave, "v(link_on)")
+        gone = crossing_time(wave["time"], link, 0.5, rising=False)
+        if gone is None:
+            raise MeasureError("the link never drops out")
+        back = crossing_time(wave["time"], link, 0.5, rising=True, after=gone)
+        if back is None:
+            raise MeasureError("the link never returns")
+        vout = column(wave, "v(vout_probe)")
+        recover, final = settle_time(wave["time"], vout, back)
+        print(f"t_recover_us = {recover * 1e6:.4g}")
+        print(f"vout_final = {final:.5g}")
+        low = min(value for moment, value in zip(wave["time"], vout) if moment >= gone)
+        print(f"vout_low = {low:.4g}")
+        pgood = column(wave, "v(pgood)")
+        fell = crossing_time(wave["time"], pgood, 0.5 * final, rising=False, after=gone)
+        print(f"pgood_fell = {0 if fell is None else 1}")
     elif kind == "reverse":
         wave = read_wave(os.path.join(folder, "wave.txt"))
         en = column(wave, "v(en)")

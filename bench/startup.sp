@@ -13,7 +13,7 @@ rload vout_pin 0 {3.3/iload}
 rprobe vout_pin vout_probe 100
 cprobe vout_probe 0 80p
 
-.save v(vout_pin) v(vout_probe) v(pgood) v(xdut.ref_ok)
+.save v(vout_pin) v(vout_probe) v(pgood) v(xdut.ref_ok) v(vout) v(vss)
 .tran 1n 60u uic
 .control
 run
@@ -21,6 +21,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vout_probe) v(pgood) v(xdut.ref_ok)
 meas tran vout_peak max v(vout_probe)
+let vout_die = v(vout) - v(vss)
+meas tran vout_die_peak max vout_die
 rusage everything
 .endc
 .end

@@ -146,3 +146,8 @@ Reverse conduction at the release of a skip
 -------------------------------------------
 
 Eight of the 40 runs of the reverse row print figures of 4.5e4 to 1.7e5% (samples 1, 7, 8, 18, 19 and 20 at ss_cold and 18 and 20 at ff_hot, sign-off run of this revision), and two more fail with a conduction that carries no forward charge. In samples 1, 7 and 8 at ss_cold, the ones examined, the first P conduction after the 2 us EN pulse started about 115 ns after EN returned, lasted 3.5 ns and carried 0.91 nC backwards against 0.001 to 0.002 nC forward. The next P conduction, 170 ns later, was normal and ended at the charge bound. The P switch was therefore turned on while AC was still below VOUT, and the zero-current reset, blanked for about 5 ns after turn-on, ended it. The saved nodes of the reverse bench do not show the comparator's enable and request, so the mechanism is not confirmed; a set of the conduction latch by a request left over from the disabled comparator, as its enable rises, fits what was seen. The fix to try is a set enable that lags the comparator enable by a few nanoseconds, which costs nothing because the conduction itself comes a quarter cycle after the crossing that enables it.
+
+Start-up stalled at the slow cold corner
+----------------------------------------
+
+From 0 V on the 2.3 V link at 1 mA and ss_cold the output stopped near 0.7 V and never started (startup bench, 60 us). The same run with PGOOD saved showed PGOOD at 0.83 to 1.0 V while VOUT was 0.72 to 0.78 V. Below a threshold no gate drives its output, and PGOOD, which then went to the gate drivers of both comparators, both passive networks and both sample-and-holds, was pulled toward VOUT by the gate coupling of those loads, so the passive networks were partly disabled exactly while they had to start the output. The switch blocks and comparators now take their enable from a drive signal of the logic (PGOOD or OV), made by an inverter skewed toward its NMOS so that it leaks low below a threshold, and PGOOD itself drives only the logic and the sample-and-holds. In the same run the output then passed 1.3 V at 8 us and reached regulation (startup bench, ss_cold, 2.3 V, 1 mA, with the first circuit's PGOOD detector and the loop open until REF_OK).

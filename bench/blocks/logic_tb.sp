@@ -26,7 +26,9 @@ vpgood pgood_src 0 pwl(0n 0 183.87n 0 184.88n {vdd} 1363.88n {vdd} 1364.88n 0 14
 ven en_src 0 pwl(0n {vdd} 626.37n {vdd} 627.38n 0 700.12n 0 701.12n {vdd})
 vov ov_src 0 pwl(0n 0 773.88n 0 774.88n {vdd} 921.37n {vdd} 922.38n 0)
 vreg_en reg_en_src 0 pwl(0n {vdd} 552.62n {vdd} 553.62n 0 626.37n 0 627.38n {vdd})
-vref_ok ref_ok_src 0 pwl(0n {vdd} 478.87n {vdd} 479.88n 0 552.62n 0 553.62n {vdd})
+vref_ok ref_ok_src 0 pwl(0n {vdd} 478.87n {vdd} 479.88n 0 552.62n 0 553.62n {vdd} 2139.5n {vdd} 2140.5n 0)
+vpre_skip pre_skip_src 0 pwl(0n 0 99.5n 0 100.5n {vdd} 399.5n {vdd} 400.5n 0 2139.5n 0 2140.5n {vdd}
++ 2249.5n {vdd} 2250.5n 0)
 vskip_req skip_req_src 0 pwl(0n 0 331.38n 0 332.38n {vdd} 626.37n {vdd} 627.38n 0 2027.62n 0
 + 2028.62n {vdd} 2101.38n {vdd} 2102.37n 0)
 vmid_lo mid_lo_src 0 pwl(0n 0 921.37n 0 922.38n {vdd} 1068.88n {vdd} 1069.88n 0 2027.62n 0
@@ -38,11 +40,12 @@ ren en_src en 10k
 rov ov_src ov 1k
 rreg_en reg_en_src reg_en 10k
 rref_ok ref_ok_src ref_ok 1k
+rpre_skip pre_skip_src pre_skip 1k
 rskip_req skip_req_src skip_req 1k
 rmid_lo mid_lo_src mid_lo 1k
 rmid_hi mid_hi_src mid_hi 1k
 
-xdut zc skip_req pgood ref_ok ov en reg_en mid_lo mid_hi act_p act_n vout 0 logic
+xdut zc skip_req pre_skip pgood ref_ok ov en reg_en mid_lo mid_hi act_p act_n drive vout 0 logic
 
 * loads of act_p and act_n in the comparator and sample-and-hold
 xlp1 act_p vout lp1 vout 0 gate_nand2
@@ -54,14 +57,22 @@ xln2 act_n ln2 vout 0 gate_inv
 xln3 act_n vout vout ln3 vout 0 gate_nand3
 cwire_n act_n 0 50f
 
+* drive reaches two comparators and two switch blocks
+xld1 drive vout ld1 vout 0 gate_nand2
+xld2 drive ld2 vout 0 gate_inv
+xld3 drive ld3 vout 0 gate_inv
+xld4 drive ld4 vout 0 gate_inv
+cwire_d drive 0 100f
+
 .control
-save v(zc) v(pgood) v(en) v(ov) v(reg_en) v(ref_ok) v(skip_req) v(mid_lo) v(mid_hi) v(act_p) v(act_n) i(vsup)
+save v(zc) v(pgood) v(en) v(ov) v(reg_en) v(ref_ok) v(skip_req) v(pre_skip) v(mid_lo) v(mid_hi) v(act_p) v(act_n) v(drive) i(vsup)
 tran 0.05n 3.3u 0 0.1n
 
 * clocked and clear responses, supply current with the clock running and stopped
 meas tran clk_to_act_p trig v(zc) val=$&half rise=2 targ v(act_p) val=$&half rise=1
 meas tran clk_to_act_n trig v(zc) val=$&half fall=2 targ v(act_n) val=$&half rise=1
 meas tran clear_to_act_p trig v(pgood) val=$&half fall=1 targ v(act_p) val=$&half fall=1 td=1.3u
+meas tran ov_to_act_n trig v(ov) val=$&half rise=1 targ v(act_n) val=$&half fall=1 td=0.7u
 meas tran i_clocked avg i(vsup) from=0.2u to=2.2u
 meas tran i_quiet avg i(vsup) from=2.8u to=3.3u
 let idd_clocked = -i_clocked
@@ -69,12 +80,13 @@ let idd_quiet = -i_quiet
 set clk_p_v = "$&clk_to_act_p"
 set clk_n_v = "$&clk_to_act_n"
 set clear_v = "$&clear_to_act_p"
+set ov_clear_v = "$&ov_to_act_n"
 set idd_clocked_v = "$&idd_clocked"
 set idd_quiet_v = "$&idd_quiet"
 
 * reference model, checked every eighth of a period on an even time grid
-* each edge at a multiple of tper/2 updates the state from the inputs 3 ns before it, and pgood low clears it
-linearize v(pgood) v(en) v(ov) v(reg_en) v(ref_ok) v(skip_req) v(mid_lo) v(mid_hi) v(act_p) v(act_n)
+* each edge at a multiple of tper/2 updates the state from the inputs 3 ns before it, pgood low or ov high clears it
+linearize v(pgood) v(en) v(ov) v(reg_en) v(ref_ok) v(skip_req) v(pre_skip) v(mid_lo) v(mid_hi) v(act_p) v(act_n) v(drive)
 let step = 0.05n
 let errors = 0
 let checks = 0
@@ -87,7 +99,8 @@ while m < 64
   let passed = floor((2*m + 1)/4)
   while edges < passed
     let ks = floor(((edges + 1)*tper/2 - 3n)/step + 0.5)
-    let skip = not (v(en)[ks] gt half) | (v(ov)[ks] gt half) | ((v(reg_en)[ks] gt half) & (v(ref_ok)[ks] gt half) & (v(skip_req)[ks] gt half))
+    let request = ((v(ref_ok)[ks] gt half) & (v(skip_req)[ks] gt half)) | (not (v(ref_ok)[ks] gt half) & (v(pre_skip)[ks] gt half))
+    let skip = not (v(en)[ks] gt half) | (v(ov)[ks] gt half) | ((v(reg_en)[ks] gt half) & request)
     let enable = (v(pgood)[ks] gt half) & not skip
     if (edges % 2) eq 0
       let state_p = enable & not (v(mid_lo)[ks] gt half)
@@ -97,24 +110,27 @@ while m < 64
     let edges = edges + 1
   end
   let kc = floor(tc/step + 0.5)
-  if v(pgood)[kc] lt half
+  if (v(pgood)[kc] lt half) | (v(ov)[kc] gt half)
     let state_p = 0
     let state_n = 0
   end
   let high_p = v(act_p)[kc] gt half
   let high_n = v(act_n)[kc] gt half
-  let wrong = (high_p ne state_p) + (high_n ne state_n)
+  let drive_high = v(drive)[kc] gt half
+  let drive_expected = (v(pgood)[kc] gt half) | (v(ov)[kc] gt half)
+  let wrong = (high_p ne state_p) + (high_n ne state_n) + (drive_high ne drive_expected)
   if wrong > 0
-    echo "mismatch at $&tc: act_p $&high_p act_n $&high_n, expected $&state_p $&state_n"
+    echo "mismatch at $&tc: act_p $&high_p act_n $&high_n drive $&drive_high, expected $&state_p $&state_n $&drive_expected"
   end
   let errors = errors + wrong
-  let checks = checks + 2
+  let checks = checks + 3
   let m = m + 1
 end
 
 echo "clk_to_act_p = $clk_p_v"
 echo "clk_to_act_n = $clk_n_v"
 echo "clear_to_act_p = $clear_v"
+echo "ov_to_act_n = $ov_clear_v"
 echo "idd_clocked = $idd_clocked_v"
 echo "idd_quiet = $idd_quiet_v"
 echo "logic_checks = $&checks"

@@ -35,6 +35,26 @@ def startup():
     write("startup_overshoot.txt", ["time", "v(vout_probe)", "v(pgood)", "v(xdut.ref_ok)"], rows)
 
 
+def dropout(name, pgood_falls, returns=True):
+    rows = []
+    for index in range(551):
+        time = index * 0.1e-6
+        link = 1.0 if 16e-6 < time < 22e-6 or (returns and time > 27e-6) else 0.0
+        if time <= 22e-6:
+            vout = 3.3
+        elif time <= 27e-6:
+            vout = 3.3 - 1.06 * (time - 22e-6) / 5e-6
+        elif time <= 30e-6:
+            vout = 2.24 + 1.16 * (time - 27e-6) / 3e-6
+        elif time <= 34e-6:
+            vout = 3.4 - 0.1 * (time - 30e-6) / 4e-6
+        else:
+            vout = 3.3
+        pgood = 0.0 if pgood_falls and 26e-6 <= time < 28e-6 else vout
+        rows.append((time, vout, link, pgood, 3.3))
+    write(name, ["time", "v(vout_probe)", "v(link_on)", "v(pgood)", "v(xdut.ref_ok)"], rows)
+
+
 def conduction_current(offset, forward, reverse_share):
     """P-side style pulse: forward amps for 20 ns, then reverse for the rest of 30 ns."""
     if 0 <= offset < 20e-9:
@@ -123,6 +143,9 @@ def bias():
 
 if __name__ == "__main__":
     startup()
+    dropout("dropout_pgood_low.txt", True)
+    dropout("dropout_pgood_high.txt", False)
+    dropout("dropout_no_return.txt", False, returns=False)
     rectifier("reverse_p5_n12.txt", 0.05, 0.12)
     rectifier("reverse_p12_n5.txt", 0.12, 0.05)
     rectifier("reverse_unsettled.txt", 0.05, 0.12, vea_step=2e-3)
