@@ -16,8 +16,8 @@ xq2 vss vss emit_b sky130_fd_pr__pnp_05v5_W3p40L3p40 m=24  $ area ratio 24, 5 by
 xcf core sense_b sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ feed-forward across rb against the input pair load
 
 * amplifier
-xma1 amp_diode emit_a amp_tail amp_tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 400 um2 against offset, own well
-xma2 amp_out sense_b amp_tail amp_tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matched to xma1
+xma1 amp_diode emit_a amp_tail amp_tail sky130_fd_pr__pfet_g5v0d10v5 w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 600 um2 against offset, own well
+xma2 amp_out sense_b amp_tail amp_tail sky130_fd_pr__pfet_g5v0d10v5 w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ matched to xma1
 xma3 amp_diode amp_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ long load, low gm against offset
 xma4 amp_out amp_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ matched to xma3
 xcc amp_out vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF dominant pole, 0.4 to 0.9 MHz crossover
@@ -45,13 +45,21 @@ xms3 drive kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0.12
 xms4 cmp_out kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds the flag low during the kick
 cw4 kick vss 2f  $ wire estimate
 
+* output stage check
+* on a slow supply ramp the core can sit a few percent low while xmo runs out of headroom, which
+* the flag comparator cannot see, so the flag also waits until amp_out is back near amp_diode
+xmg drive_ok amp_out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=20 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ a quarter of xma3, 0.19 uA in regulation
+xmk drive_ok pbias vout vout sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 0.38 uA, twice the xmg current in regulation
+cw5 drive_ok vss 2f  $ wire estimate
+
 * flag comparator
 xmc1 cmp_out emit_a cmp_tail cmp_tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 200 um2 against offset, own well
 xmc2 cmp_diode tap_b cmp_tail cmp_tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matched to xmc1
 xmc3 cmp_diode cmp_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long load
 xmc4 cmp_out cmp_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to xmc3
 xccmp cmp_out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF flag delay
-xmx ok_n cmp_out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small inverter
+xmx ok_n cmp_out ok_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small inverter
+xmz ok_mid drive_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ in series with xmx
 xmy ok_n pbias vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.12 uA pull-up
 xcb ok_n vout sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ holds ok_n at vout during the supply ramp
 xmi1 ref_ok ok_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ outweighs xmi2 leakage while vout is low
