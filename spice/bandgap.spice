@@ -20,10 +20,11 @@ xma1 amp_diode emit_a amp_tail amp_tail sky130_fd_pr__pfet_g5v0d10v5 w=60 l=10 a
 xma2 amp_out sense_b amp_tail amp_tail sky130_fd_pr__pfet_g5v0d10v5 w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ matched to xma1
 xma3 amp_diode amp_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ long load, low gm against offset
 xma4 amp_out amp_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ matched to xma3
-xcc amp_out vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF dominant pole, 0.4 to 0.9 MHz crossover
+xcc amp_out vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF dominant pole, 0.7 to 1.2 MHz crossover
 cw1 amp_out vss 5f  $ wire estimate
 
 * output stage
+* xmd and xmo sit inside the loop, so their ratio and mismatch never reach VREF
 xma5 drive amp_out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8.3 l=20 ad=2.41 as=2.41 pd=16.88 ps=16.88  $ same density as xma3, no systematic offset
 xmd drive drive vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ low impedance drive node
 xmo core drive vout vout sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ four times xmd, feeds both core branches
@@ -39,6 +40,7 @@ xrf scaled vref vss sky130_fd_pr__res_high_po w=0.35 l=195.5  $ 200 k
 xcv vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, 0.4 us with xrf
 
 * start-up
+* kick stays high while core is below an nfet threshold, pulls drive down gently and holds the flag low
 xms1 kick core vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-up
 xms2 kick core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wins over xms1 at 1.2 V in every corner
 xms3 drive kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ limited kick
@@ -53,6 +55,7 @@ xmk drive_ok pbias vout vout sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.8
 cw5 drive_ok vss 2f  $ wire estimate
 
 * flag comparator
+* tap_b sits 2.5 % of the rb drop above sense_b, so the flag rises once the amplifier error is below that
 xmc1 cmp_out emit_a cmp_tail cmp_tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 200 um2 against offset, own well
 xmc2 cmp_diode tap_b cmp_tail cmp_tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matched to xmc1
 xmc3 cmp_diode cmp_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long load

@@ -9,9 +9,9 @@ xbiasref ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd
 
 xdut vout ibias vref ref_ok 0 bandgap
 
-* skip comparator input and wire on vref
+* vref load of 100 fF and the skip comparator input
 cload vref 0 100f
-xload_in load_drain vref load_tail vout sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
+xload_in load_drain vref load_tail load_tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
 vload load_drain 0 0.5
 rload vout load_tail 500k
 

@@ -16,11 +16,11 @@ xbiasref ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd
 
 xdut vout ibias vref ref_ok 0 bandgap
 
-* vref load of 100 fF and one comparator input biased at 2 uA
+* vref load of 100 fF and the skip comparator input, biased at about 2.5 uA
 cload vref 0 100f
-xload_in load_drain vref load_tail 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_tail load_tail ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vload load_drain 0 {vdd}
+xload_in load_drain vref load_tail load_tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
+rload vout load_tail 500k
+vload load_drain 0 0.5
 
 * ref_ok drives one logic gate
 xgate_n gate_out ref_ok 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,6 +49,8 @@ meas tran vout_rip_min min v(vout) from=66u to=71u
 meas tran vref_rip_max max v(vref) from=66u to=71u
 meas tran vref_rip_min min v(vref) from=66u to=71u
 meas tran vref_rip_avg avg v(vref) from=66u to=71u
+meas tran threshold_fin avg v(xdut.tap_b) from=36u to=41u
+meas tran sense_fin avg v(xdut.emit_a) from=36u to=41u
 
 let vref_final = vref_fin
 let vref_at_2v2 = vref_2v2
@@ -64,6 +66,7 @@ let vout_ripple_mv = 1000*(vout_rip_max - vout_rip_min)
 let vref_ripple_mv = 1000*(vref_rip_max - vref_rip_min)
 let psrr_6m78_db = 20*log10(vref_ripple_mv/vout_ripple_mv)
 let vref_ripple_shift_mv = 1000*(vref_rip_avg - vref_fin)
+let ref_ok_threshold_mv = 1000*(threshold_fin - sense_fin)
 echo "vref_final = $&vref_final"
 echo "vref_at_2v2 = $&vref_at_2v2"
 echo "settle_us = $&settle_us"
@@ -78,6 +81,7 @@ echo "vout_ripple_mv = $&vout_ripple_mv"
 echo "vref_ripple_mv = $&vref_ripple_mv"
 echo "psrr_6m78_db = $&psrr_6m78_db"
 echo "vref_ripple_shift_mv = $&vref_ripple_shift_mv"
+echo "ref_ok_threshold_mv = $&ref_ok_threshold_mv"
 
 * slow ramp, 1 ms
 alterparam tramp=1m
