@@ -16,10 +16,11 @@ xbiasref ibias ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd
 
 xdut vout ibias vref ref_ok 0 bandgap
 
-* vref load of 100 fF and the skip comparator input, biased at about 2.5 uA
+* vref load of 100 fF and the skip comparator input, biased at about 2.5 uA from its own supply
 cload vref 0 100f
 xload_in load_drain vref load_tail load_tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
-rload vout load_tail 500k
+vload_supply load_supply 0 {vdd}
+rload load_supply load_tail 500k
 vload load_drain 0 0.5
 
 * ref_ok drives one logic gate
