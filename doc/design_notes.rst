@@ -151,3 +151,23 @@ Start-up stalled at the slow cold corner
 ----------------------------------------
 
 From 0 V on the 2.3 V link at 1 mA and ss_cold the output stopped near 0.7 V and never started (startup bench, 60 us). The same run with PGOOD saved showed PGOOD at 0.83 to 1.0 V while VOUT was 0.72 to 0.78 V. Below a threshold no gate drives its output, and PGOOD, which then went to the gate drivers of both comparators, both passive networks and both sample-and-holds, was pulled toward VOUT by the gate coupling of those loads, so the passive networks were partly disabled exactly while they had to start the output. The switch blocks and comparators now take their enable from a drive signal of the logic (PGOOD or OV), made by an inverter skewed toward its NMOS so that it leaks low below a threshold, and PGOOD itself drives only the logic and the sample-and-holds. In the same run the output then passed 1.3 V at 8 us and reached regulation (startup bench, ss_cold, 2.3 V, 1 mA, with the first circuit's PGOOD detector and the loop open until REF_OK).
+
+Bandgap level and spread
+------------------------
+
+The resistor-ratio core first gave 1.2707 V at tt with a slope of +0.12 mV/K, because its PTAT share was too large for this PNP, whose flat point lies near 1.234 V. The ratio resistor was lengthened by 7% and a 0.974 divider placed after the core, which gives 1.1939 to 1.1988 V from -40 to 125 C. With a 400 um2 input pair VREF spread by 0.527% one sigma over 300 samples at tt (short mismatch bench), from 1.19 mV of amplifier offset gained about five times plus about 2 mV from the resistors, which the kit's mismatch model also varies; a 600 um2 pair brought it to 0.455%. Source degeneration under the mirror loads was tried and removed, because at ff_hot the emitter node sits near 0.42 V and the degeneration left the amplifier no headroom (VREF 1.08 V and no loop crossing).
+
+Bandgap start-up and flag
+-------------------------
+
+At ss_cold VREF settled 6.5 us after the supply passed 2.5 V and REF_OK came 18.2 us after 2.2 V, because the 1.5 uA tail slewed a 2.3 pF compensation capacitor and the flag comparator charged 0.8 pF with the small current its margin gives. The capacitors are now 1 pF and 0.2 pF (4.5 us and 7.0 us). On the 1 ms ramp at ff_hot the flag then rose at VOUT 1.34 V with VREF at 97.1%, since the output device was out of headroom while the loop error stayed under the flag threshold. A check of the output stage now holds REF_OK low until the amplifier output is back in its range (REF_OK at 1.42 V with VREF at 100.2%).
+
+Bias current following the supply
+---------------------------------
+
+The start-up pull-up of the first bias cell carried 1.59 uA at 3.3 V and 4.40 uA at 4.8 V into the core, so the supply current rose from 3.31 to 7.51 uA and IBIAS moved by 67.5 mV (bias block bench, tt). A start-up node lifted by a 0.2 pF capacitor and discharged by IBIAS once the core runs now leaves picoamperes in the path. With a plain mirror the current still moved by -6.1% to +7.6% between 2 and 4.8 V from the output device's drain voltage; a longer mirror made it worse, and a self-cascode mirror brought the spread to 3.4 to 3.9% at the three corners.
+
+Overvoltage trip
+----------------
+
+A bandgap-type comparator on the divider was rejected by calculation, because 100 mV of overdrive at VOUT gives only about 2.6 mV at its compared nodes. The trip now compares two taps of a divider with a local shunt bandgap level fed from VOUT. That level's loop first overshot to 1.38 V and settled in 12 us on a 10 us ramp, which Miller compensation fixed, and with the main bandgap's resistor ratio it spread from 1.095 to 1.175 V over the corners, which a ratio of 11 brought to 1.209 to 1.230 V. At low VOUT the level sits near one Vbe, below the taps, so on a 10 us ramp OV first rose to 1.76 V and pre_skip to 1.98 V; an enable on the level and a hold-off until PGOOD rises fixed it. The divider's compensating capacitors were first sized without the filter loads, so a step reached the comparator with only 6 mV of overdrive; resized, the trip acts 15 to 26 ns after a step 100 mV above it (OV block bench, five corners).
