@@ -1,15 +1,22 @@
-.subckt startup vout pgood ov vss
+.subckt startup vout pgood ov pre_skip vss
 
-* pgood threshold stack
-xp1 sense sense vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.65 l=20 m=4 ad=0.19 as=0.19 pd=1.88 ps=1.88  $ one vsg near 1.7 V at 1 uA, ss -40 C
-xr1 sense hyst vss sky130_fd_pr__res_high_po w=0.35 l=900  $ 0.9 Mohm sets the rising level
-xr2 hyst vss vss sky130_fd_pr__res_high_po w=0.35 l=1000  $ adds 0.3 V of hysteresis at ss -40 C
-xm2 hyst pgood_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ shorts xr2 until pgood rises
+* pgood reference current
+xp1 sense sense vout vout sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, so sense follows vout one low-current vsg down
+xr1 sense vss vss sky130_fd_pr__res_high_po w=0.35 l=2000  $ 2 Mohm, about 0.5 uA at the trip
+xp4 detect sense vout vout sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:1 copy of xp1 into the detector
+
+* pgood divider
+xr2 vout tap vss sky130_fd_pr__res_high_po w=0.35 l=1000  $ with xr_tap, tap is 0.58 vout while pgood is low
+xr_tap tap hyst vss sky130_fd_pr__res_high_po w=0.35 l=1385  $ sets the rising level
+xr_hyst hyst vss vss sky130_fd_pr__res_high_po w=0.35 l=150  $ lowers the falling level by 0.19 V
+xm2 hyst pgood_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ shorts xr_hyst until pgood rises
+xc_tap tap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, about 120 ns against the die ringing
 
 * pgood detector
-xm3 detect sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ trips near vgs 1 V at the mirrored current
-xp4 detect sense vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.65 l=20 m=4 ad=0.19 as=0.19 pd=1.88 ps=1.88  $ 1:1 copy of xp1, so the decision needs no bias
-xc1 vout detect sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ holds detect at vout while the stack is still off
+* xm3 runs near its zero-temperature-coefficient current density at the trip, where the lower threshold at ff
+* and the lower mobility at 125 C cancel, so the levels move by under 0.06 V over the corners
+xm3 detect tap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=12 ad=0.2 as=0.2 pd=1.98 ps=1.98  $ about 0.5 uA at vgs 1.27 V, every corner
+xc1 vout detect sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ holds detect at vout while the branches are still off
 
 * schmitt trigger
 xm5 schmitt_n detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small, to keep detect lightly loaded
@@ -24,6 +31,7 @@ xm8 pgood_n schmitt_out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.14
 xp8 pgood_n schmitt_out vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a mid-rail trip
 xm9 pgood pgood_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives about 50 fF of logic inputs
 xp9 pgood pgood_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2:1 for a mid-rail trip
+xc_pgood pgood vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1 pF holds pgood low against junction coupling while vout is under 1 V
 
 * ov divider
 * each device sits in its own well with the body on its source, so half is vout/2 at every corner
@@ -46,7 +54,8 @@ xp14 ov ov_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 
 * wire estimates
 cw1 sense vss 5f
-cw2 hyst vss 3f
+cw2 tap vss 5f
+cw8 detect vss 3f
 cw3 half vss 3f
 cw4 ov_detect vss 5f
 cw5 ov_hyst vss 3f
