@@ -2,7 +2,7 @@
 
 * pgood reference current
 xp1 sense sense vout vout sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, so sense follows vout one low-current vsg down
-xr1 sense vss vss sky130_fd_pr__res_high_po w=0.35 l=2000  $ 2 Mohm, about 0.5 uA at the trip
+xr1 sense vss vss sky130_fd_pr__res_high_po w=0.35 l=2000  $ 2 Mohm, 0.45 to 0.7 uA at the trip
 xp4 detect sense vout vout sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:1 copy of xp1 into the detector
 
 * pgood divider
@@ -15,7 +15,7 @@ xc_tap tap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, about 120 ns agai
 * pgood detector
 * xm3 runs near its zero-temperature-coefficient current density at the trip, where the lower threshold at ff
 * and the lower mobility at 125 C cancel, so the levels move by under 0.06 V over the corners
-xm3 detect tap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=12 ad=0.2 as=0.2 pd=1.98 ps=1.98  $ about 0.5 uA at vgs 1.27 V, every corner
+xm3 detect tap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=12 ad=0.2 as=0.2 pd=1.98 ps=1.98  $ 0.45 to 0.7 uA at vgs 1.27 V over the corners
 xc1 vout detect sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ holds detect at vout while the branches are still off
 
 * schmitt trigger
