@@ -31,7 +31,7 @@ xm8 pgood_n schmitt_out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.14
 xp8 pgood_n schmitt_out vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a mid-rail trip
 xm9 pgood pgood_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives about 50 fF of logic inputs
 xp9 pgood pgood_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2:1 for a mid-rail trip
-xc_pgood pgood vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1 pF holds pgood low against junction coupling while vout is under 1 V
+xc_pgood pgood vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF holds pgood low while vout is under 1 V, against the gate coupling from the switching wells it drives
 
 * ov divider
 * each device sits in its own well with the body on its source, so half is vout/2 at every corner
