@@ -10,10 +10,13 @@ ven en_src 0 {vdd}
 ren en_src en 10k
 rload vout_pin 0 {3.3/iload}
 
-.save v(vout_pin) v(vout) v(vss)
+* die supply against the die's own ground
+bdie vout_die 0 v=v(vout)-v(vss)
+
+.save v(vout_pin) v(vout_die)
 .tran 1n 14u uic
-* read at the die, against its own ground
-.meas tran vout_peak max v(vout,vss) from=4u to=14u
+* read at the die
+.meas tran vout_peak max v(vout_die) from=4u to=14u
 .meas tran vout_pin_peak max v(vout_pin) from=4u to=14u
 .meas tran vout_mean avg v(vout_pin) from=10u to=14u
 .end

@@ -14,7 +14,65 @@ The skip comparator compares a divided VOUT with the bandgap reference, with 10 
 
 Each comparator also bounds the charge of a conduction. A series replica of the switch, about 1/4800 of its width, carries a copy of the switch current with its drain held at the rail by a small common-gate loop, and the copy charges a MOS gate capacitor. When the integrated charge reaches the bound, the conduction is ended at once with the driver's 2 ns edge, the switch stays off for the rest of the half-cycle, and the sample-and-hold skips its update. A conduction ended this way carries 2.5 to 2.9 nC at every corner on links from 2.6 to 3.0 V (charge-bound bench, clean-clone sign-off run, schematic), which keeps the output step of one conduction near 30 mV on 94 nF.
 
-While PGOOD is low the comparators release the gates and the passive network in each switch block biases them: a logic signal made from AC ties each gate to its rail on the reverse side and to a bias node, held about 0.6 of a replica threshold from the rail by a follower and a 20 pF capacitor, on the conducting side. PGOOD low also resets each VEA to the middle of its range. The overvoltage trip (OV, about 4.4 V) forces a skip in every mode.
+While PGOOD is low the comparators release the gates and the passive network in each switch block biases them: a logic signal made from AC ties each gate to its rail on the reverse side and to a bias node, held about 0.6 of a replica threshold from the rail by a follower and a 20 pF capacitor, on the conducting side. PGOOD low also resets each VEA to the middle of its range.
+
+Start-up and protection
+-----------------------
+
+From a discharged output the circuit starts as a passive doubler. When VOUT passes the rising PGOOD level the active diodes take over at the next zero crossings, and the skip loop regulates against pre_skip, a reference-free level of about 3.45 V, until the bandgap raises REF_OK; from then on the skip comparator and VREF hold 3.3 V. A link drop-out that takes VOUT below the falling PGOOD level returns the circuit to passive mode, and the same hand-over follows. The levels are ordered so that the hand-over also works at 10 mA, and no load condition applies while PGOOD is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - tt
+     - ss, -40 C
+     - ff, 125 C
+     - Source
+   * - Lowest controller supply at which both switches conduct forward every half-cycle
+     - 1.6 V
+     - 1.7 V
+     - 1.6 V
+     - passive_level bench, output held in 0.1 V steps (ss -40 C recorded by ``make record-passive-level``, the other corners single runs)
+   * - PGOOD falling
+     - 1.99 V
+     - 2.01 V
+     - 2.01 V
+     - start-up block bench, 10 mV/us triangle
+   * - PGOOD rising
+     - 2.18 V
+     - 2.20 V
+     - 2.21 V
+     - start-up block bench, 10 mV/us triangle
+   * - Passive level, 2.3 V link, 10 mA
+     - 2.37 V
+     - 2.36 V
+     - 2.40 V
+     - passive_level bench (the tt run was shorter and still drifting by 18 mV)
+   * - Passive level, 2.3 V link, 1 mA
+     - 3.21 V
+     - 3.15 V
+     - 3.29 V
+     - passive_level bench
+   * - pre_skip rising
+     - 3.46 V
+     - 3.46 V
+     - 3.41 V
+     - overvoltage block bench, 4 mV/us triangle
+   * - OV rising (falling)
+     - 4.21 (4.12) V
+     - 4.22 (4.13) V
+     - 4.14 (4.06) V
+     - overvoltage block bench, 4 mV/us triangle
+
+The overvoltage trip compares two taps of a compensated VOUT divider with a local shunt bandgap level fed from VOUT, so it needs neither VREF nor IBIAS and is valid before REF_OK. Its input filter of about 6 ns keeps the die's ringing after a switch edge from tripping it (no trip with 0.3 V peak ringing near 1 GHz on 3.9 V), and it acts 15 to 26 ns after VOUT steps 100 mV above the trip (overvoltage block bench, five corners). OV clears both half-cycle flip-flops at once, which ends a conduction in progress, and enables the gate drivers, so both switches are held off in any mode. OV and pre_skip are held low until PGOOD rises; below the rising PGOOD level VOUT cannot reach either of them. At the crossings ss 125 C and ff -40 C the trip lies at 4.18 and 4.20 V.
+
+Loop stability and block start-up
+---------------------------------
+
+The skip loop is hysteretic: the skip comparator has 10 mV of hysteresis at VOUT and its decision acts at the next zero crossing, so the loop has no small-signal stability criterion. Its trip over mismatch is given in Results. The offset loops are sampled loops whose stability is set by the update gain, the change of comparator offset over the offset error that caused it; a gain between 0 and 2 converges, and the loops lock from either end of their range (Results). The bandgap's amplifier loop has a phase margin of 68.6, 61.7 and 65.5 degrees at tt, ss -40 C and ff 125 C, with crossover at 0.74 to 1.14 MHz (bandgap_pm bench, loaded by the skip comparator). The overvoltage trip's local level is a Miller-compensated shunt loop that settles before VOUT reaches 3.0 V on a 10 us ramp (overvoltage block bench).
+
+The bias cell starts from a node lifted by a 0.2 pF capacitor with VOUT and discharged by IBIAS once the core runs, after which the start-up path carries picoamperes. Its current stays within 3.4 to 3.9% from 2 to 4.8 V at the three corners and within 10% from 1.64 V up (bias block bench). The bandgap starts from a kick that holds REF_OK low. On a 10 us supply ramp VREF is within 1% 2.4, 4.5 and 0.1 us after the supply passes 2.5 V at tt, ss -40 C and ff 125 C, and REF_OK rises 4.2, 7.0 and 1.4 us after 2.2 V; on a 1 ms ramp VREF is within 1% before 2.5 V (bandgap block bench). The bias_startup row holds both together at 10 us and 1 ms ramps at every corner.
 
 Pins
 ----
@@ -161,17 +219,17 @@ Blocks
      - Zero-crossing comparator of AC against VMID
      - 8 uA
    * - startup
-     - Threshold-stack PGOOD detector with Schmitt trigger, temperature-compensated OV trip
-     - 2.3 uA (start-up block bench)
+     - PGOOD detector on a divider tap and a zero-temperature-coefficient NMOS, with Schmitt trigger; OV trip and pre_skip level from two divider taps against a local shunt bandgap level, with input filters
+     - 3.6 uA for PGOOD (start-up block bench) and 3.6 uA for OV and pre_skip (overvoltage block bench)
    * - bias
-     - Beta-multiplier reference current with start-up
-     - 2 uA
+     - Beta-multiplier reference current with a self-cascode mirror and a capacitively coupled start-up that turns off
+     - 2.0 uA (bias block bench)
    * - bandgap
-     - Bandgap reference with start-up and REF_OK flag
-     - 13 uA (bandgap block bench)
+     - Resistor-ratio bandgap whose amplifier drives the core directly (area ratio 24, 600 um2 input pair), start-up and REF_OK flag
+     - 11.3 uA (bandgap block bench)
    * - logic
-     - skip_ctrl as 5 V gates: skip decision, balance rule and two flip-flops clocked by the zero crossings
-     - Leakage
+     - skip_ctrl as 5 V gates: skip decision with pre_skip until REF_OK, balance rule, two flip-flops clocked by the zero crossings and cleared by OV or a low PGOOD, and the gate-driver enable
+     - Leakage, 10.8 uA clocked at 6.78 MHz (logic block bench)
 
 Known limitations
 -----------------

@@ -171,3 +171,18 @@ Overvoltage trip
 ----------------
 
 A bandgap-type comparator on the divider was rejected by calculation, because 100 mV of overdrive at VOUT gives only about 2.6 mV at its compared nodes. The trip now compares two taps of a divider with a local shunt bandgap level fed from VOUT. That level's loop first overshot to 1.38 V and settled in 12 us on a 10 us ramp, which Miller compensation fixed, and with the main bandgap's resistor ratio it spread from 1.095 to 1.175 V over the corners, which a ratio of 11 brought to 1.209 to 1.230 V. At low VOUT the level sits near one Vbe, below the taps, so on a 10 us ramp OV first rose to 1.76 V and pre_skip to 1.98 V; an enable on the level and a hold-off until PGOOD rises fixed it. The divider's compensating capacitors were first sized without the filter loads, so a step reached the comparator with only 6 mV of overdrive; resized, the trip acts 15 to 26 ns after a step 100 mV above it (OV block bench, five corners).
+
+PGOOD levels over the corners
+-----------------------------
+
+The first circuit's stack of a long PMOS and an NMOS threshold tripped at 2.71 and 2.39 V at ss_cold, 2.52 and 2.16 V at tt and 2.22 and 1.81 V at ff_hot (start-up block bench). Widening it to reach 2.2 V at ss_cold moved ff_hot to 1.54 and 1.24 V, because a gate voltage in weak inversion has the largest temperature coefficient. The detector now compares a divider tap at 0.58 VOUT, on a long NMOS biased near its zero-temperature-coefficient current density, with a current set by a PMOS diode and 2 Mohm, and gets its hysteresis from a switched section of the divider, since switching the reference current alone gave only 0.13 V. Both levels now stay within 0.03 V of 2.2 and 2.0 V at the three corners. A slow bench ramp was needed to see this, because at 0.1 V/us 0.19 V of the apparent 0.24 V of hysteresis was detector lag.
+
+PGOOD pumped up below a threshold
+---------------------------------
+
+With the passive networks switching from a discharged output at ss_cold, PGOOD reached 0.50 to 0.67 V while VOUT was 0.33 to 1.0 V (passive start block bench), coupled from the switching wells through the gates it drives while its own output stage was still below a threshold. A 1 pF capacitor on PGOOD now holds it under 0.15 V there, and under 4 mV on the start-up block bench's power-up ramps. This is the same hazard as the stall at the slow cold corner described above.
+
+Bias start-up from a held supply
+--------------------------------
+
+The bias cell was rebuilt with a self-cascode mirror and a start-up node lifted by a 0.2 pF capacitor with VOUT and discharged by IBIAS once the core runs. On the bias block bench it met every figure (current within 3.4 to 3.9% from 2 to 4.8 V, start-up injection of picoamperes, settled on 10 us and 1 ms ramps). In the whole circuit, however, the loop-off conversion ratio fell to 0.88 (vcr bench, tt), because the benches that start with the stack held at 3.3 V give the capacitor no ramp, and the cell stayed in a low-current state with IBIAS at 0.35 V; the zero-crossing detector, starved of its tail current, then held zc high and no half-cycle was ever enabled. A weak pull-up driven from the mirror gate, added to lift the start-up node from a held supply, charged the 0.2 pF node too slowly to help. A held supply is a real case (a brown-out that stops the bias while the output capacitors stay charged), so the first cell, whose start-up pull-up conducts all the time, is kept and the finding stays open. The next attempt is a start-up node without the coupling capacitor, pulled up by a long device of about 0.1 uA and discharged by a mirror of several times that.

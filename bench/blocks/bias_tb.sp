@@ -23,7 +23,7 @@ vcopy_slow copy_slow 0 1.5
 
 .control
 save v(vout) v(vout_fast) v(vout_slow) i(vramp) i(vcopy) i(vcopy_fast) i(vcopy_slow)
-save @m.xdut.xs2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xs3.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xdut.xs1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xs3.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 20n 1.03m 0 50n
 
 * reference current over the slow ramp
@@ -38,13 +38,16 @@ meas tran iref_max max iref from=t_2v0 to=220u
 meas tran iref_min min iref from=t_2v0 to=220u
 meas tran error_max max iref_error from=t_2v0 to=220u
 
-* supply and start-up currents at the end of each hold
+* supply current, start-up injection into the core and the start-up pull-up to vss, at the end of each hold
 let isupply = -i(vramp)
-let istart = abs(@m.xdut.xs2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xs3.msky130_fd_pr__nfet_g5v0d10v5[id])
+let istart = abs(@m.xdut.xs3.msky130_fd_pr__nfet_g5v0d10v5[id])
+let ipull = abs(@m.xdut.xs1.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran isupply_3v3 find isupply at=157u
 meas tran isupply_4v8 find isupply at=239u
 meas tran istart_3v3 find istart at=157u
 meas tran istart_4v8 find istart at=239u
+meas tran ipull_3v3 find ipull at=157u
+meas tran ipull_4v8 find ipull at=239u
 
 * settling to 1 % counted from vout passing 2.5 V
 let iref_fast = -i(vcopy_fast)
@@ -66,6 +69,8 @@ let supply_3v3_ua = isupply_3v3*1e6
 let supply_4v8_ua = isupply_4v8*1e6
 let startup_3v3_na = istart_3v3*1e9
 let startup_4v8_na = istart_4v8*1e9
+let pullup_3v3_na = ipull_3v3*1e9
+let pullup_4v8_na = ipull_4v8*1e9
 * zero when the reference is already within 1 % before vout reaches 2.5 V
 let settle_10us_us = (t_fast_settle - t_fast_2v5)*1e6
 if settle_10us_us < 0
@@ -78,6 +83,8 @@ end
 echo "iref_ua = $&iref_ua"
 echo "vout_min_v = $&vout_min_v"
 echo "spread_pct = $&spread_pct"
+echo "pullup_3v3_na = $&pullup_3v3_na"
+echo "pullup_4v8_na = $&pullup_4v8_na"
 echo "error_max_pct = $&error_max_pct"
 echo "supply_3v3_ua = $&supply_3v3_ua"
 echo "supply_4v8_ua = $&supply_4v8_ua"

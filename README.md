@@ -13,7 +13,7 @@ Skodoubler is a regulating full-wave voltage-doubling rectifier for a sensor chi
            +-- zcd -- zc --------------> logic (skip_ctrl) <-- skip_req -- skip_cmp <-- VOUT divider, VREF
   VMID o------/                           ^    ^    ^    ^  ^-- mid_lo, mid_hi -- bal_cmp <-- VMID, VOUT/2
                                           |    |    |    |                                 ^
-                                         EN REG_EN PGOOD OV <-- startup      bias: IBIAS   bandgap: VREF, REF_OK
+                                 EN REG_EN PGOOD OV pre_skip <-- startup    bias: IBIAS   bandgap: VREF, REF_OK
   VSS o------------------------------------------------------------------------------------+
 ```
 
@@ -56,7 +56,7 @@ The clean-clone run of `.ci/run` on this revision took 6484 s (108 minutes) on 8
 
 ## Use
 
-The project needs ngspice 45, Python 3 with pytest, and `signoff`, the project's sign-off command, installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and SIGNOFF FAIL that something failed that is not.
+The project needs ngspice 45, Python 3 (`make test` installs pytest where it is missing), and `signoff`, the project's sign-off command, installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and SIGNOFF FAIL that something failed that is not.
 
 | Command | Does |
 |---|---|
