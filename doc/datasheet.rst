@@ -72,7 +72,7 @@ Loop stability and block start-up
 
 The skip loop is hysteretic: the skip comparator has 10 mV of hysteresis at VOUT and its decision acts at the next zero crossing, so the loop has no small-signal stability criterion. Its trip over mismatch is given in Results. The offset loops are sampled loops whose stability is set by the update gain, the change of comparator offset over the offset error that caused it; a gain between 0 and 2 converges, and the loops lock from either end of their range (Results). The bandgap's amplifier loop has a phase margin of 68.6, 61.7 and 65.5 degrees at tt, ss -40 C and ff 125 C, with crossover at 0.74 to 1.14 MHz (bandgap_pm bench, loaded by the skip comparator). The overvoltage trip's local level is a Miller-compensated shunt loop that settles before VOUT reaches 3.0 V on a 10 us ramp (overvoltage block bench).
 
-The bias cell starts from a node lifted by a 0.2 pF capacitor with VOUT and discharged by IBIAS once the core runs, after which the start-up path carries picoamperes. Its current stays within 3.4 to 3.9% from 2 to 4.8 V at the three corners and within 10% from 1.64 V up (bias block bench). The bandgap starts from a kick that holds REF_OK low. On a 10 us supply ramp VREF is within 1% 2.4, 4.5 and 0.1 us after the supply passes 2.5 V at tt, ss -40 C and ff 125 C, and REF_OK rises 4.2, 7.0 and 1.4 us after 2.2 V; on a 1 ms ramp VREF is within 1% before 2.5 V (bandgap block bench). The bias_startup row holds both together at 10 us and 1 ms ramps at every corner.
+The bias cell starts from a weak pull-up that conducts all the time and injects into the core, so its current rises with VOUT (open, see Known limitations). The bandgap starts from a kick that holds REF_OK low. On a 10 us supply ramp VREF is within 1% 2.4, 4.5 and 0.1 us after the supply passes 2.5 V at tt, ss -40 C and ff 125 C, and REF_OK rises 4.2, 7.0 and 1.4 us after 2.2 V; on a 1 ms ramp VREF is within 1% before 2.5 V (bandgap block bench). The bias_startup row holds both together at 10 us and 1 ms ramps at every corner.
 
 Pins
 ----
@@ -222,8 +222,8 @@ Blocks
      - PGOOD detector on a divider tap and a zero-temperature-coefficient NMOS, with Schmitt trigger; OV trip and pre_skip level from two divider taps against a local shunt bandgap level, with input filters
      - 3.6 uA for PGOOD (start-up block bench) and 3.6 uA for OV and pre_skip (overvoltage block bench)
    * - bias
-     - Beta-multiplier reference current with a self-cascode mirror and a capacitively coupled start-up that turns off
-     - 2.0 uA (bias block bench)
+     - Beta-multiplier reference current with start-up
+     - About 3.3 uA at 3.3 V and 7.5 uA at 4.8 V, including the start-up pull-up (bias block bench)
    * - bandgap
      - Resistor-ratio bandgap whose amplifier drives the core directly (area ratio 24, 600 um2 input pair), start-up and REF_OK flag
      - 11.3 uA (bandgap block bench)
@@ -242,6 +242,6 @@ The items below are open and listed in ``signoff/pending``.
 - The update gain of the offset loops spreads from 0.29 to 0.92 over the corners against 0.3 to 0.5; the loops are stable and lock within 10 updates.
 - The peak output with the loop held off reaches 4.82 V at tt against 4.8 V.
 - The die supply rings near 1 GHz, 1.73 V peak-to-peak at the die on the 3.0 V link at 10 mA.
-- The bandgap's VREF spreads by 4.9% (one sigma) with device mismatch, and REF_OK stays low in about a quarter of mismatch samples (300-sample run at tt in the block bench).
+- The bias cell's start-up pull-up injects into the core, so the bias current follows VOUT (E9); a rebuilt cell did not start from a held supply.
 - The active diodes are not yet drawn, so no figure comes from an extracted layout.
 - The real-number model, the logic's own bench and the stock-flow run of skip_ctrl are not built.
