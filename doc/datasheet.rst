@@ -136,60 +136,88 @@ All figures are from the clean-clone sign-off run of this revision, on the schem
      - Limit
    * - Output level
      - 1 to 10 mA, 2.3 and 3.0 V link
-     - 3.302 to 3.317 V
-     - 3.309 to 3.326 V
-     - 3.270 to 3.286 V
+     - 3.282 to 3.307 V
+     - 3.266 to 3.301 V
+     - 3.272 to 3.291 V
      - 3.2 to 3.4 V
    * - Ripple, 20 MHz probe
      - 1 to 10 mA, 2.3 and 3.0 V link
-     - 30 to 62 mV
-     - 30 to 59 mV
-     - 28 to 76 mV
+     - 33 to 78 mV
+     - 27 to 82 mV
+     - 31 to 60 mV
      - 60 mV
    * - Ripple, 20 MHz probe
      - 10 mA, 2.5 and 2.7 V link
-     - 62 and 63 mV
-     - 61 and 58 mV
-     - 63 and 74 mV
+     - 76 and 75 mV
+     - 68 and 73 mV
+     - 69 and 74 mV
      - 60 mV
    * - VCR at the pins, loop off
      - 2.3 V, 10 mA
      - 1.649
-     - 1.662
-     - 1.651
+     - 1.660
+     - 1.649
      - 1.6
    * - PCE
      - 2.3 V, 5 mA
-     - 85.5%
-     - 87.6%
-     - 84.7%
+     - 87.8%
+     - 86.3%
+     - 84.1%
      - 75%
+   * - Start-up from 0 V to within 2%
+     - 2.3 V, 1 mA
+     - 13.0 us
+     - 24.7 us
+     - 11.3 us
+     - 50 us
+   * - Peak output at the die, start from 0 V
+     - 3.0 V, 1 mA
+     -
+     - 4.18 V
+     - 3.86 V
+     - 4.8 V
+   * - Peak output at the die, loop off
+     - 3.0 V, 1 mA
+     - 5.05 V
+     - 5.37 V
+     - 4.76 V
+     - 4.8 V
+   * - Start-up from 0 V to within 2%
+     - 2.3 V, 10 mA (330 ohm)
+     -
+     - 33.6 us
+     -
+     - 50 us (project row)
+   * - Return after a 5 us link drop-out
+     - 2.3 V, 10 mA (330 ohm)
+     -
+     - 6.9 us
+     -
+     - 50 us (project row)
+   * - Regulation threshold, 50 mismatch samples
+     - skip request rising and falling
+     - 3.248 to 3.371 V
+     - 3.241 to 3.364 V
+     - 3.238 to 3.355 V
+     - 3.22 to 3.38 V
+   * - Bandgap loop phase margin
+     - loaded by the skip comparator
+     - 68.6 deg
+     - 61.7 deg
+     - 65.5 deg
+     - 45 deg
    * - Quiescent current
      - 3.3 V, 0.5 V link
-     - 156 uA
+     - 219 uA
      -
      -
      - 300 uA
    * - Offset loop lock
      - loop off, 2.3 V, 10 mA, worse start
-     - 13 cycles
+     - 12 cycles
      - 9 cycles
      - 9 cycles
      - 50 cycles
-   * - Charge of a bound-ended conduction
-     - output held at 3.3 V, 2.6 and 3.0 V link
-     - 2.59 to 2.77 nC
-     - 2.52 to 2.86 nC
-     - 2.66 to 2.74 nC
-     - 2.4 to 3.0 nC
-   * - Peak output, loop off
-     - 3.0 V, 1 mA
-     - 4.82 V
-     - 4.77 V
-     - 4.74 V
-     - 4.8 V
-
-The ripple at 10 mA misses its limit on the stronger links, the reverse-charge figure after a skip has no valid value yet, and the start-up does not complete at ss -40 C; the README gives these with the start-up time.
 
 Blocks
 ------
@@ -236,12 +264,11 @@ Known limitations
 
 The items below are open and listed in ``signoff/pending``.
 
-- At 10 mA on links from 2.4 to 3.0 V the ripple is 58 to 76 mV over the corners against 60 mV, because every conduction ends at the charge bound and steps the output by about 27 mV, and the balance rule then blocks some half-cycles.
-- From a discharged output the rectifier reaches regulation at tt and ff_hot, with an overshoot before REF_OK rises, but at ss -40 C the output stops near 0.7 V. With a 10 mA load the passive level stops at 2.34 V, below the PGOOD threshold.
+- At 10 mA on links from 2.5 to 3.0 V the ripple is 60 to 82 mV over the corners against 60 mV, because every conduction ends at the charge bound and steps the output by about 27 mV; the figures rose by 10 to 23 mV in the revision that added the present reference and start-up blocks, for a reason not yet traced.
 - The reverse-charge row has no value: most runs have too few comparator-ended conductions or an unsettled offset before the skip, and at the release of a skip the P switch can conduct about 0.9 nC backwards for 3.5 ns.
-- The update gain of the offset loops spreads from 0.29 to 0.92 over the corners against 0.3 to 0.5; the loops are stable and lock within 10 updates.
-- The peak output with the loop held off reaches 4.82 V at tt against 4.8 V.
-- The die supply rings near 1 GHz, 1.73 V peak-to-peak at the die on the 3.0 V link at 10 mA.
+- The update gain of the offset loops spreads over the corners beyond 0.3 to 0.5; the loops are stable and lock within 10 updates.
+- With the loop held off on the 3.0 V link the die reaches 5.05 V at tt and 5.37 V at ss -40 C, because the package ringing near 1 GHz adds 0.4 to 0.75 V to a pin peak of 4.45 and 4.62 V; the die supply rings by 1.73 V peak-to-peak at 10 mA (ringing bench, tt).
 - The bias cell's start-up pull-up injects into the core, so the bias current follows VOUT (E9); a rebuilt cell did not start from a held supply.
+- At the crossing of slow devices with low resistors PGOOD rises at 2.34 V, close to the passive level at 10 mA.
 - The active diodes are not yet drawn, so no figure comes from an extracted layout.
 - The real-number model, the logic's own bench and the stock-flow run of skip_ctrl are not built.

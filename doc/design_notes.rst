@@ -186,3 +186,8 @@ Bias start-up from a held supply
 --------------------------------
 
 The bias cell was rebuilt with a self-cascode mirror and a start-up node lifted by a 0.2 pF capacitor with VOUT and discharged by IBIAS once the core runs. On the bias block bench it met every figure (current within 3.4 to 3.9% from 2 to 4.8 V, start-up injection of picoamperes, settled on 10 us and 1 ms ramps). In the whole circuit, however, the loop-off conversion ratio fell to 0.88 (vcr bench, tt), because the benches that start with the stack held at 3.3 V give the capacitor no ramp, and the cell stayed in a low-current state with IBIAS at 0.35 V; the zero-crossing detector, starved of its tail current, then held zc high and no half-cycle was ever enabled. A weak pull-up driven from the mirror gate, added to lift the start-up node from a held supply, charged the 0.2 pF node too slowly to help. A held supply is a real case (a brown-out that stops the bias while the output capacitors stay charged), so the first cell, whose start-up pull-up conducts all the time, is kept and the finding stays open. The next attempt is a start-up node without the coupling capacitor, pulled up by a long device of about 0.1 uA and discharged by a mirror of several times that.
+
+Ripple after the reference and start-up rework
+----------------------------------------------
+
+With the new bandgap, PGOOD detector, overvoltage trip and logic in place, the ripple at 10 mA rose by 10 to 23 mV at the three corners (77.7 mV at 3.0 V, tt, against 61.8 mV before, regulation bench, sign-off run), and the mean output at 10 mA fell by about 20 mV to 3.27 to 3.29 V, while the 1 mA figures barely moved. A lower mean at full load only points to a longer path from the skip decision to the next conduction, or to a reference that moves with the switching: the new bandgap now draws its amplifier and flag currents from IBIAS, which it shares with the skip comparator, and the logic's request now passes a multiplexer. A run with those nodes saved was started and stopped unfinished to leave the machine to the sign-off run, so the cause is not yet traced.

@@ -120,7 +120,7 @@ A second reading of the plan found the cases below. Nothing was simulated for th
 Review of the first circuit
 ---------------------------
 
-The first transistor-level circuit was read netlist by netlist, its reverse and offset-loop benches were rerun at tt and ss -40 C with the waveforms kept, and the revised plan was read once more (cases F1 to F5). Every status below names the run that gave it: "sign-off run" is the clean-clone run of ``.ci/run`` on this revision, on the schematic netlists; a block bench or a single bench run is named where it stands alone. Cases E1, E7 to E9, E13 and F1 to F3 belong to the reference, protection and start-up work and were not worked in this revision.
+The first transistor-level circuit was read netlist by netlist, its reverse and offset-loop benches were rerun at tt and ss -40 C with the waveforms kept, and the revised plan was read once more (cases F1 to F5). Every status below names the run that gave it: "sign-off run" is the clean-clone run of ``.ci/run`` on this revision, on the schematic netlists; a block bench or a single bench run is named where it stands alone. Block benches and single runs named in a status were run on the schematic netlists of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ The first transistor-level circuit was read netlist by netlist, its reverse and 
      - Bandgap mismatch (59 mV one sigma) moves VOUT out of its window and leaves REF_OK low in 77 of 300 samples at tt.
      - No mirror between the core and VREF, a larger delta Vbe, long matched devices, REF_OK with four sigma of margin.
      - Bandgap bench over 300 samples at tt; a regulation-threshold row over 50 samples at each corner.
-     - Open, listed (bandgap_mismatch): not worked in this revision.
+     - Met: VREF sigma 0.455% of its mean over 300 samples at tt and REF_OK high in every sample, with its flag threshold at 10.6 to 16.8 mV against a 1.02 mV spread (short bandgap mismatch bench, recorded by ``make record-bandgap-mismatch``). The regulation threshold over 50 samples at each corner lies at 3.2496 to 3.3707 V rising and 3.2377 to 3.3588 V falling, met (regulation_threshold rows, sign-off run), and the bandgap's phase margin is 61.7 to 68.6 degrees (bandgap_phase_margin, sign-off run).
    * - E2
      - The P-side error amplifier is starved at ss -40 C (tail at 6 nA), so the P loop needs 101 cycles to lock.
      - The amplifier input is coupled through 0.25 pF and held one Vgs from its rail while the switch conducts, so the pair stays in saturation at every corner.
@@ -165,17 +165,17 @@ The first transistor-level circuit was read netlist by netlist, its reverse and 
      - A 10 mA load holds the output in passive mode below the PGOOD threshold after a drop-out or a cold start at ss -40 C.
      - The controller working from 1.8 V, the hand-over at 2.0 and 2.2 V.
      - Start from 0 V and 5 us drop-out at 2.3 V and 330 ohm at ss_cold; a passive-level run at ss -40 C.
-     - Open, listed (passive_start, passive_level_row): not worked in this revision.
+     - The passive level at 10 mA is 2.355 V and at 1 mA 3.150 V at ss -40 C, PGOOD rises at 2.199 V and falls at 2.005 V, and both switches conduct forward every half-cycle down to a held output of 1.7 V (``make record-passive-level``). From 0 V at ss_cold, 2.3 V and 330 ohm the output reaches regulation in 33.58 us (startup_full_load), and after a 5 us drop-out it falls to 2.37 V without PGOOD falling and returns in 6.89 us (dropout_recovery), both met (sign-off run); the tt and ff_hot records were not run (listed, full_load_record).
    * - E8
      - OV trip 4.17 to 4.69 V over corners, and the loop-off peak reaches 4.83 V at ff_hot.
      - A temperature-compensated trip behind a 5 to 10 ns filter that ends the conduction in progress.
      - ov_peak at every corner; a 3.0 V start from 0 V.
-     - Open, listed (ov_peak, ov_start): not worked in this revision.
+     - The trip is 4.14 to 4.22 V at the three corners and 4.16 to 4.22 V at the four crossings, behind a filter of about 6 ns, acting 15 to 26 ns after a 100 mV step (overvoltage block bench, ``make record-crossings``); OV clears both flip-flops, which ends a conduction (logic block bench, 0.73 ns from OV to act_n). ov_peak at the die is 5.05, 5.37 and 4.76 V at tt, ss_cold and ff_hot (4.45, 4.62 and 4.33 V at the pin), unmet at tt and ss_cold because of the die's ringing, listed; the 3.0 V start from 0 V peaks at 4.18 and 3.86 V at the die at ss_cold and ff_hot, met (sign-off run).
    * - E9
      - The bias start-up path never releases, so the bias current follows VOUT.
      - A start-up path that turns fully off.
      - Bias block bench from 2 to 4.8 V and at 10 us and 1 ms ramps.
-     - Open: not worked in this revision.
+     - Open, listed (bias_start_path): a cell whose start-up turns off met its block bench but did not start from a held supply in the whole circuit, so the first cell is kept (design notes). The first cell's current spreads by 43 to 237% from 2 to 4.8 V at the four crossings (``make record-crossings``).
    * - E10
      - The benches flatter the circuit: a balanced stack held by a fixture, a full-offset N start that is lost, matched devices as copies made with m, two-analysis decks counted at half.
      - The midpoint run of E5; the offset-loop starts held by a fixture switch on VEA until the link starts; matched devices as separate instances; CPU counted from the whole ngspice process.
@@ -185,32 +185,32 @@ The first transistor-level circuit was read netlist by netlist, its reverse and 
      - The die supply rings near 1 GHz: 713 mV peak-to-peak at the capacitor pin after the switch edges (3.0 V, 5 mA, tt).
      - The full-band figure at the die is printed; damping on the die if it threatens the rating or the load.
      - A ringing bench that resolves the ringing (stretch row ripple_die, tt); ov_peak read at the die.
-     - Printed, not damped: 1731 mV peak-to-peak at the die and 582 mV at the capacitor pin on the 3.0 V link at 10 mA (ringing bench, tt, sign-off run); open, listed (die_ringing). ov_peak still reads the output pin.
+     - Printed, not damped: 1731 mV peak-to-peak at the die and 582 mV at the capacitor pin on the 3.0 V link at 10 mA (ringing bench, tt, sign-off run); open, listed (die_ringing). ov_peak now reads the die (E8).
    * - E12
      - The clean-clone CI took 69 minutes on 8 cores, the reverse row 185 to 286 CPU minutes.
      - A faster netlist and solver settings that each bench's accuracy check accepts.
      - .ci/run prints its duration and each bench's CPU time.
-     - Open: the clean-clone CI took 108 minutes on 8 cores and 757 CPU minutes, the reverse row 334 CPU minutes; the CPU report of .ci/run counts each run's whole process. Solver settings (gear, KLU, reltol 2e-3, trtol 20) cut the cost of a switching run, but the netlist was not made fast enough for the reverse row's 210 CPU minute budget.
+     - Open: the clean-clone run of .ci/run took 124 minutes on 8 cores with one or two other simulations beside it for its first 75 minutes, and its runs report 912 minutes between them, the reverse row 359 of them; the CPU report of .ci/run counts each run's whole process. Solver settings (gear, KLU, reltol 2e-3, trtol 20) cut the cost of a switching run, but the netlist was not made fast enough for the reverse row's 210 CPU minute budget.
    * - E13
      - ``make test`` needs pytest, which only .ci/run installs.
      - The test command installs what it uses, or uses the standard library.
      - ``make test`` in a clean clone with an empty HOME.
-     - Open: not worked in this revision.
+     - Done: ``make test`` installs pytest when it is missing, and the clean-clone run of ``.ci/run`` calls it with an empty HOME.
    * - F1
      - The level order cannot be met at full load with a controller that needs 2.2 V.
      - The controller works from 1.8 V at ss -40 C, PGOOD at 2.0 and 2.2 V.
      - As E7.
-     - Open: not worked in this revision.
+     - Met at the main corners: PGOOD at 2.18 to 2.21 V rising and 1.99 to 2.01 V falling (start-up block bench), under a passive level of 2.36 to 2.40 V at 10 mA (passive_level bench), with the controller working from 1.6 to 1.7 V; no load condition applies while PGOOD is low. At the crossing ss_rc_low PGOOD rises at 2.34 V, listed (crossings).
    * - F2
      - A late REF_OK lets the output overshoot, and the start-up row fails at ss -40 C.
      - A reference-free regulation level of about 3.45 V until REF_OK, or REF_OK before VOUT reaches 3.3 V.
      - Row startup at every corner.
-     - Open, listed (startup): not worked in this revision.
+     - Met: startup 12.96, 24.68 and 11.25 us at tt, ss_cold and ff_hot, with REF_OK at 12.7, 18.6 and 8.1 us and the loop held at pre_skip (about 3.45 V) until then (sign-off run).
    * - F3
      - An OV trip below 3.95 V would end conductions in the loop-off run through the die's ringing.
      - OV senses through a 5 to 10 ns filter, trip between 4.05 and 4.4 V.
      - Row vcr at every corner with the new OV; ov_peak and the 3.0 V start at the die.
-     - Open: the OV trip is unchanged in this revision.
+     - Met for the conversion ratio: vcr 1.649, 1.660 and 1.649 with the new trip (sign-off run). The 3.0 V start from 0 V peaks at 4.18 V (ss_cold) and 3.86 V (ff_hot) at the die, met; ov_peak at the die is unmet (E8) (sign-off run).
    * - F4
      - No peak trip fits the conduction-limit window.
      - A charge bound of 2.4 to 3.0 nC at every corner.

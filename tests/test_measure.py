@@ -55,10 +55,14 @@ def test_startup_prints_settle_and_ref_ok(tmp_path):
 
 # return after a link drop-out
 
+def measure_case(kind, name, folder):
+    with open(os.path.join(CASES, name)) as source:
+        (folder / "wave.txt").write_text(source.read())
+    return run_measure(kind, str(folder))
+
+
 def test_dropout_counts_from_the_link_return(tmp_path):
-    with open(os.path.join(CASES, "dropout_pgood_low.txt")) as source:
-        (tmp_path / "wave.txt").write_text(source.read())
-    result = run_measure("dropout", str(tmp_path))
+    result = measure_case("dropout", "dropout_pgood_low.txt", tmp_path)
     assert result.returncode == 0
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     # the overshoot to 3.4 V last leaves the 3.366 V band edge at 31.36 us, 4.36 us after the link returns
@@ -68,17 +72,13 @@ def test_dropout_counts_from_the_link_return(tmp_path):
 
 
 def test_dropout_with_pgood_held_high(tmp_path):
-    with open(os.path.join(CASES, "dropout_pgood_high.txt")) as source:
-        (tmp_path / "wave.txt").write_text(source.read())
-    result = run_measure("dropout", str(tmp_path))
+    result = measure_case("dropout", "dropout_pgood_high.txt", tmp_path)
     assert result.returncode == 0
     assert "pgood_fell = 0" in result.stdout
 
 
 def test_dropout_without_a_link_return_fails(tmp_path):
-    with open(os.path.join(CASES, "dropout_no_return.txt")) as source:
-        (tmp_path / "wave.txt").write_text(source.read())
-    result = run_measure("dropout", str(tmp_path))
+    result = measure_case("dropout", "dropout_no_return.txt", tmp_path)
     assert result.returncode != 0
     assert "never returns" in result.stderr
 

@@ -35,21 +35,22 @@ def startup():
     write("startup_overshoot.txt", ["time", "v(vout_probe)", "v(pgood)", "v(xdut.ref_ok)"], rows)
 
 
+DROPOUT_VOUT = [(0.0, 3.3), (22e-6, 3.3), (27e-6, 2.24), (30e-6, 3.4), (34e-6, 3.3), (1.0, 3.3)]
+
+
+def piecewise(time, points):
+    for (start, low), (stop, high) in zip(points, points[1:]):
+        if start <= time <= stop:
+            return low + (high - low) * (time - start) / (stop - start)
+    raise ValueError(f"{time} is outside the points")
+
+
 def dropout(name, pgood_falls, returns=True):
     rows = []
     for index in range(551):
         time = index * 0.1e-6
         link = 1.0 if 16e-6 < time < 22e-6 or (returns and time > 27e-6) else 0.0
-        if time <= 22e-6:
-            vout = 3.3
-        elif time <= 27e-6:
-            vout = 3.3 - 1.06 * (time - 22e-6) / 5e-6
-        elif time <= 30e-6:
-            vout = 2.24 + 1.16 * (time - 27e-6) / 3e-6
-        elif time <= 34e-6:
-            vout = 3.4 - 0.1 * (time - 30e-6) / 4e-6
-        else:
-            vout = 3.3
+        vout = piecewise(time, DROPOUT_VOUT)
         pgood = 0.0 if pgood_falls and 26e-6 <= time < 28e-6 else vout
         rows.append((time, vout, link, pgood, 3.3))
     write(name, ["time", "v(vout_probe)", "v(link_on)", "v(pgood)", "v(xdut.ref_ok)"], rows)

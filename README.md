@@ -25,34 +25,39 @@ Every figure below comes from the clean-clone run of `.ci/run` on this revision 
 
 | Row | Limit | tt | ss_cold (ss, -40 C) | ff_hot (ff, 125 C) | Status |
 |---|---|---|---|---|---|
-| vout_level, 1 to 10 mA, 2.3 and 3.0 V | 3.2 to 3.4 V | 3.302 to 3.317 | 3.309 to 3.326 | 3.270 to 3.286 | met |
-| ripple, same runs, 20 MHz probe | at most 60 mV | 29.6 to 61.8 | 29.9 to 59.0 | 28.5 to 76.0 | unmet at 3.0 V, 10 mA (tt 61.8, ff_hot 76.0) |
-| vout_level_mid_link, 2.5 and 2.7 V, 10 mA | 3.2 to 3.4 V | 3.303, 3.304 | 3.305, 3.309 | 3.266, 3.269 | met |
-| ripple_mid_link, 2.5 and 2.7 V, 10 mA | at most 60 mV | 62.5, 63.3 | 60.7, 58.3 | 63.4, 74.4 | unmet |
-| vcr, loop off, 2.3 V, 10 mA | at least 1.6 | 1.649 | 1.662 | 1.651 | met (against vpk: 1.533, 1.544, 1.519) |
-| pce, 2.3 V, 5 mA | at least 75% | 85.5 | 87.6 | 84.7 | met on the schematic; the row asks for extracted active diodes, not drawn yet |
-| pce_typical (stretch) | at least 80% | 85.5 | | | met on the schematic |
-| startup, 2.3 V, 1 mA, from 0 V | at most 50 us | 47.2 | does not start | 17.6 | unmet at ss_cold: the output stops near 0.7 V |
-| reverse_charge, 20 mismatch samples | at most 10% | | 8 of 20 valued | 8 of 20 valued | no value: 24 of 40 runs unsettled or with too few comparator-ended conductions; valued runs 0.74 to 3.3%, and five at 7.4e4 to 1.7e5% from a reverse conduction at the release of the skip |
-| iq | at most 300 uA | 155.7 | | | met |
-| function_typical, 3.0 V, 5 mA | 3.2 to 3.4 V | 3.313 | | | met |
-| function | 3.2 to 3.4 V | 3.313 | 3.318 | 3.280 | met |
-| offset_loop_lock, worse of two starts | at most 50 cycles | 13 | 9 | 9 | met |
-| bias_startup, 10 us and 1 ms ramps | at most 10 us | 4.5 | 5.8 | 2.8 | met |
-| ov_peak (project row), loop off, 3.0 V, 1 mA | at most 4.8 V | 4.82 | 4.77 | 4.74 | unmet at tt |
-| midpoint_balance (project row), 3.0 V, 10 mA, 0.3 V off balance | at most 5% | 2.13 | 2.17 (`make record-midpoint`) | | met |
+| vout_level, 1 to 10 mA, 2.3 and 3.0 V | 3.2 to 3.4 V | 3.282 to 3.307 | 3.266 to 3.301 | 3.272 to 3.291 | met |
+| ripple, same runs, 20 MHz probe | at most 60 mV | 33.4 to 77.7 | 27.0 to 81.8 | 31.1 to 60.3 | unmet at 3.0 V, 10 mA (tt 77.7, ss_cold 81.8, ff_hot 60.3) |
+| vout_level_mid_link, 2.5 and 2.7 V, 10 mA | 3.2 to 3.4 V | 3.283, 3.284 | 3.276, 3.266 | 3.267, 3.272 | met |
+| ripple_mid_link, 2.5 and 2.7 V, 10 mA | at most 60 mV | 75.6, 75.1 | 67.7, 72.9 | 68.7, 73.8 | unmet |
+| vcr, loop off, 2.3 V, 10 mA | at least 1.6 | 1.649 | 1.660 | 1.649 | met |
+| pce, 2.3 V, 5 mA | at least 75% | 87.8 | 86.3 | 84.1 | met on the schematic; the row asks for extracted active diodes, not drawn yet |
+| pce_typical (stretch) | at least 80% | 87.8 |  |  | met on the schematic |
+| startup, 2.3 V, 1 mA, from 0 V | at most 50 us | 12.96 | 24.68 | 11.25 | met (REF_OK at 12.7, 18.6 and 8.1 us) |
+| reverse_charge, 20 mismatch samples | at most 10% |  | no value (unsettled or too few comparator-ended conductions in all 20) | 8 of 20 valued, 1.21 to 3.02% | no value: 32 of 40 runs unsettled, with too few comparator-ended conductions, or with a conduction without forward charge; 3 unsettled runs show 6.3e4 to 1.2e5% from a reverse conduction at the release of the skip |
+| iq | at most 300 uA | 219.2 |  |  | met |
+| function_typical, 3.0 V, 5 mA | 3.2 to 3.4 V | 3.294 |  |  | met |
+| function | 3.2 to 3.4 V | 3.294 | 3.278 | 3.283 | met |
+| offset_loop_lock, worse of two starts | at most 50 cycles | 12 | 9 | 9 | met |
+| bias_startup, 10 us and 1 ms ramps | at most 10 us | 1.97 | 4.16 | 0.008 | met |
+| ov_peak (project row), loop off, 3.0 V, 1 mA, at the die | at most 4.8 V | 5.05 | 5.37 | 4.76 | unmet at tt and ss_cold (at the pin 4.45, 4.62, 4.33 V) |
+| ov_start_peak (project row), start from 0 V, 3.0 V, 1 mA, at the die | at most 4.8 V |  | 4.18 | 3.86 | met |
+| startup_full_load (project row), 2.3 V, 10 mA, from 0 V | at most 50 us |  | 33.58 |  | met |
+| dropout_recovery (project row), 5 us drop-out, 2.3 V, 10 mA | at most 50 us |  | 6.89 (lowest output 2.37 V, PGOOD stays high) |  | met |
+| bandgap_phase_margin (project row) | at least 45 deg | 68.6 | 61.7 | 65.5 | met |
+| regulation_threshold_rise and _fall (project rows), 50 samples | 3.22 to 3.38 V | 3.260 to 3.371 rising, 3.248 to 3.359 falling | 3.251 to 3.364, 3.241 to 3.354 | 3.250 to 3.355, 3.238 to 3.344 | met |
+| midpoint_balance (project row), 3.0 V, 10 mA, 0.3 V off balance | at most 5% | 2.18 | 2.17 (`make record-midpoint`, previous revision) |  | met |
 | charge_bound_low and _high (project rows), 2.6 and 3.0 V | 2.4 to 3.0 nC | 2.591 to 2.774 | 2.516 to 2.859 | 2.655 to 2.736 | met |
 | update_gain_p (project row), 2.3 V | 0.3 to 0.5 | 0.467 | 0.870 | 0.327 | unmet at ss_cold |
 | update_gain_n (project row), 2.3 V | 0.3 to 0.5 | 0.430 | 0.916 | 0.290 | unmet at ss_cold and ff_hot |
 | lock_updates_p and _n (project rows), 2.3 V | at most 10 updates | 10, 8 | 7, 5 | 10, 9 | met |
-| ripple_die (stretch, project row), 3.0 V, 10 mA, full band | at most 60 mV | 1731 at the die, 582 at the pin | | | unmet, printed |
-| model_ripple, logic and flow rows | | | | | not built |
+| ripple_die (stretch, project row), 3.0 V, 10 mA, full band | at most 60 mV | 1735 at the die, 578 at the pin |  |  | unmet, printed |
+| model_ripple, logic and flow rows |  |  |  |  | not built |
 
-The planted fault (hold_cap_by_side, the P-side hold capacitor scaled by its side instead of its area) makes lock_updates_p fail, as its entry asks. Open items, with their measured values, recorded attempts and reasons, are listed in `signoff/pending`, which `.ci/run` prints. The ripple at 10 mA over the link range is recorded by `make sweep-ripple` in Ripple over the link amplitude (tt: 51.8 mV at 2.3 V, 60.8 to 64.2 mV from 2.4 to 3.0 V). The design review of the plan and of the first circuit, with their status, is in Design review, and the failures met while designing in Design notes; all three are in doc/.
+The planted fault (hold_cap_by_side, the P-side hold capacitor scaled by its side instead of its area) makes lock_updates_p fail, as its entry asks (faults check passed). Open items, with their measured values, recorded attempts and reasons, are listed in `signoff/pending`, which `.ci/run` prints. The ripple at 10 mA over the link range was recorded by `make sweep-ripple` on the previous revision in Ripple over the link amplitude (tt: 51.8 mV at 2.3 V, 60.8 to 64.2 mV from 2.4 to 3.0 V). Records of this revision are in doc/records/ and summarised in the datasheet and in Crossings: the bandgap over 300 mismatch samples at tt (`make record-bandgap-mismatch`: VREF sigma 0.455% of its mean, REF_OK high in every sample), the passive level and PGOOD levels at ss -40 C (`make record-passive-level`: 2.355 V at 10 mA, 3.150 V at 1 mA, PGOOD at 2.199 and 2.005 V, controller working from 1.7 V) and eight block benches at four crossings (`make record-crossings`, partly run). `make record-full-load` was not run. The design review of the plan and of the first circuit, with their status, is in Design review, and the failures met while designing in Design notes; all three are in doc/.
 
 ### Simulation time
 
-The clean-clone run of `.ci/run` on this revision took 6484 s (108 minutes) on 8 cores, with 100 ngspice runs totalling 45432 CPU seconds (757 CPU minutes; the 40 runs of the reverse row alone 20067 s, 334 CPU minutes). During its last 45 minutes the machine also ran three other start-up simulations, so the time is somewhat high; the CI run on the previous revision took 6313 s. That is far over the 30 minute aim and the 240 CPU minute budget, and within 12 minutes of the 120 minute limit. The time per microsecond of switching at tt: nearly alone on the machine (one other run on its 8 cores), the function bench (3.0 V, 5 mA; 16 us of fixture idle, then 14 us on the link) took 328 s, 23.5 CPU seconds per switching microsecond with the idle part included; under the load of the sign-off run the same bench took 346 s (24.7 s/us), and the regulation runs at 10 mA 522 to 561 s (37 to 40 s/us).
+The clean-clone run of `.ci/run` on this revision took 7449 s (124 minutes) on 8 cores, with 257 ngspice runs reporting 54734 s of elapsed time between them (912 minutes; the 40 runs of the reverse row 21569 s, the six start-up runs 6506 s, the 150 regulation-threshold samples 434 s). During its first 75 minutes the machine also ran the crossing record and the passive-level record, one or two simulations beside the eight of the sign-off, so both figures are high. That is far over the 30 minute aim and the 240 CPU minute budget and over the 120 minute limit on this loaded machine; the clean-clone run of the previous revision took 108 minutes here and 95 minutes in CI.
 
 ## Use
 
@@ -66,9 +71,13 @@ The project needs ngspice 45, Python 3 (`make test` installs pytest where it is 
 | `make sweep-ripple` | Ripple at 10 mA from 2.3 to 3.0 V in 0.1 V steps at tt, written to `doc/ripple_sweep.rst` with failed runs listed |
 | `make record-midpoint` | The midpoint-balance run at ss_cold, written to `build/midpoint_ss_cold.txt` |
 | `make record-vea-held`, `make record-no-limit` | The recorded cases of the design review, each on a patched copy |
+| `make record-bandgap-mismatch` | The bandgap over 300 mismatch samples at tt, written to `doc/records/bandgap_mismatch.txt` |
+| `make record-passive-level` | Passive level at 1 and 10 mA, both PGOOD levels and the lowest working controller supply at ss_cold, written to `doc/records/passive_level.txt` |
+| `make record-crossings` | Each block's shortest bench at four crossings of the corners, written to `doc/records/crossings.txt` (`JOBS=N` sets the parallel runs) |
+| `make record-full-load` | The start from 0 V and the 5 us drop-out at 2.3 V and 10 mA at tt and ff_hot, written to `doc/records/full_load.txt` |
 | `make cases` | Regenerates the synthetic waveforms in `tests/cases/` |
 
-`.ci/run` installs pytest, runs `make test`, then `signoff run` on each configuration in `signoff/`, prints the open items, the CPU time of each bench and its own duration.
+`.ci/run` checks its tools, runs `make test`, then `signoff run` on each configuration in `signoff/`, prints the open items, the CPU time of each bench and its own duration.
 
 | Configuration | Holds |
 |---|---|
@@ -84,5 +93,5 @@ The project needs ngspice 45, Python 3 (`make test` installs pytest where it is 
 | bench/blocks/ | Block benches used while designing, with their own configuration |
 | rtl/ | skip_ctrl.sv, the reference of the control logic |
 | signoff/ | Configurations, the copied limits and the pending list |
-| doc/ | Datasheet, design review table, design notes and the recorded ripple sweep |
+| doc/ | Datasheet, design review table, design notes, crossings, the recorded ripple sweep, and records/ with the output of the record targets |
 | tests/ | Tests of the measurement code, with their cases and the planted faults |
