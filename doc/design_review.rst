@@ -165,7 +165,7 @@ The first transistor-level circuit was read netlist by netlist, its reverse and 
      - A 10 mA load holds the output in passive mode below the PGOOD threshold after a drop-out or a cold start at ss -40 C.
      - The controller working from 1.8 V, the hand-over at 2.0 and 2.2 V.
      - Start from 0 V and 5 us drop-out at 2.3 V and 330 ohm at ss_cold; a passive-level run at ss -40 C.
-     - The passive level at 10 mA is 2.355 V and at 1 mA 3.150 V at ss -40 C, PGOOD rises at 2.199 V and falls at 2.005 V, and both switches conduct forward every half-cycle down to a held output of 1.7 V (``make record-passive-level``). From 0 V at ss_cold, 2.3 V and 330 ohm the output reaches regulation in 33.58 us (startup_full_load), and after a 5 us drop-out it falls to 2.37 V without PGOOD falling and returns in 6.89 us (dropout_recovery), both met (sign-off run); the tt and ff_hot records were not run (listed, full_load_record).
+     - The passive level at 10 mA is 2.355 V and at 1 mA 3.150 V at ss -40 C, PGOOD rises at 2.199 V and falls at 2.005 V, and both switches conduct forward every half-cycle down to a held output of 1.7 V (``make record-passive-level``). From 0 V at ss_cold, 2.3 V and 330 ohm the output reaches regulation in 33.58 us (startup_full_load), and after a 5 us drop-out it falls to 2.37 V without PGOOD falling and returns in 6.89 us (dropout_recovery), both met (sign-off run). The start at 10 mA takes 21.93 us at tt and 19.5 us at ff_hot (``make record-full-load``); the drop-out records at those corners were stopped unfinished (listed, full_load_record).
    * - E8
      - OV trip 4.17 to 4.69 V over corners, and the loop-off peak reaches 4.83 V at ff_hot.
      - A temperature-compensated trip behind a 5 to 10 ns filter that ends the conduction in progress.

@@ -53,7 +53,7 @@ Every figure below comes from the clean-clone run of `.ci/run` on this revision 
 | ripple_die (stretch, project row), 3.0 V, 10 mA, full band | at most 60 mV | 1735 at the die, 578 at the pin |  |  | unmet, printed |
 | model_ripple, logic and flow rows |  |  |  |  | not built |
 
-The planted fault (hold_cap_by_side, the P-side hold capacitor scaled by its side instead of its area) makes lock_updates_p fail, as its entry asks (faults check passed). Open items, with their measured values, recorded attempts and reasons, are listed in `signoff/pending`, which `.ci/run` prints. The ripple at 10 mA over the link range was recorded by `make sweep-ripple` on the previous revision in Ripple over the link amplitude (tt: 51.8 mV at 2.3 V, 60.8 to 64.2 mV from 2.4 to 3.0 V). Records of this revision are in doc/records/ and summarised in the datasheet and in Crossings: the bandgap over 300 mismatch samples at tt (`make record-bandgap-mismatch`: VREF sigma 0.455% of its mean, REF_OK high in every sample), the passive level and PGOOD levels at ss -40 C (`make record-passive-level`: 2.355 V at 10 mA, 3.150 V at 1 mA, PGOOD at 2.199 and 2.005 V, controller working from 1.7 V) and each block's shortest bench at four crossings (`make record-crossings`). `make record-full-load` was not run. The design review of the plan and of the first circuit, with their status, is in Design review, and the failures met while designing in Design notes; all three are in doc/.
+The planted fault (hold_cap_by_side, the P-side hold capacitor scaled by its side instead of its area) makes lock_updates_p fail, as its entry asks (faults check passed). Open items, with their measured values, recorded attempts and reasons, are listed in `signoff/pending`, which `.ci/run` prints. The ripple at 10 mA over the link range was recorded by `make sweep-ripple` on the previous revision in Ripple over the link amplitude (tt: 51.8 mV at 2.3 V, 60.8 to 64.2 mV from 2.4 to 3.0 V). Records of this revision are in doc/records/ and summarised in the datasheet and in Crossings: the bandgap over 300 mismatch samples at tt (`make record-bandgap-mismatch`: VREF sigma 0.455% of its mean, REF_OK high in every sample), the passive level and PGOOD levels at ss -40 C (`make record-passive-level`: 2.355 V at 10 mA, 3.150 V at 1 mA, PGOOD at 2.199 and 2.005 V, controller working from 1.7 V) and each block's shortest bench at four crossings (`make record-crossings`). `make record-full-load` gives 21.93 us at tt and 19.5 us at ff_hot for the start at 10 mA; its drop-out runs were stopped unfinished. The design review of the plan and of the first circuit, with their status, is in Design review, and the failures met while designing in Design notes; all three are in doc/.
 
 ### Simulation time
 
