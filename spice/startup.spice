@@ -38,7 +38,7 @@ xc_pgood pgood vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF holds pgood low 
 xlevel_bias bias_p bias_p vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ feed diode, biases every tail below
 xlevel_feed bias_p level vss sky130_fd_pr__res_high_po w=0.35 l=700  $ enough for the 0.55 uA of the branches from vout 3.0 V at every corner
 xlevel_ra level emitter_a vss sky130_fd_pr__res_high_po w=0.35 l=2200  $ 11 times xlevel_rx, flat level over temperature
-xlevel_q1 vss vss emitter_a sky130_fd_pr__pnp_05v5_W3p40L3p40
+xlevel_q1 vss vss emitter_a sky130_fd_pr__pnp_05v5_W3p40L3p40  $ unit device, the ratio of 8 is on xlevel_q2
 xlevel_rb level sense_b vss sky130_fd_pr__res_high_po w=0.35 l=2200  $ copy of xlevel_ra
 xlevel_rx sense_b emitter_b vss sky130_fd_pr__res_high_po w=0.35 l=200  $ 0.27 uA per branch
 xlevel_q2 vss vss emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8  $ area ratio 8
