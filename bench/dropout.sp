@@ -1,5 +1,5 @@
 dropout: return to regulation after a link drop-out at full load
-.param vpk=2.3 iload=10e-3 vstart=3.3 regen=1 tlink=16u tdrop=22u tgap=5u
+.param vpk=2.3 iload=10e-3 vstart=3.3 regen=1 tlink=2.5u tdrop=8.5u tgap=5u
 .include link_network.inc
 .include conditions.inc
 .include precharge.inc
@@ -19,7 +19,7 @@ rprobe vout_pin vout_probe 100
 cprobe vout_probe 0 80p
 
 .save v(vout_probe) v(link_on) v(pgood) v(xdut.ref_ok)
-.tran 1n 55u uic
+.tran 1n 41.5u
 .control
 run
 set wr_singlescale

@@ -1,5 +1,5 @@
 midpoint: capacitor stack balance after a start 0.3 V off balance
-.param vpk=3.0 iload=10e-3 vstart=3.3 regen=1 tlink=16u vmid_offset=-0.3
+.param vpk=3.0 iload=10e-3 vstart=3.3 regen=1 tlink=2.5u vmid_offset=-0.3
 .include link.inc
 .include conditions.inc
 .include ../spice/skodoubler.spice
@@ -9,7 +9,8 @@ ven en_src 0 {vdd}
 ren en_src en 10k
 rload vout_pin 0 {3.3/iload}
 
-* the stack held by the test fixture until the link starts, with the midpoint off balance
+* the stack held by the test fixture until the link starts, with the midpoint off balance; the run starts
+* from the operating point (no uic), so the controller is biased at time 0
 vpre pre_src 0 {vstart}
 spre pre_src vout_pin pre_on 0 fixture_switch
 vpremid premid_src 0 {vstart/2+vmid_offset}
@@ -28,7 +29,7 @@ rprobe_mid vmid_pin vmid_probe 100
 cprobe_mid vmid_probe 0 80p
 
 .save v(vout_pin) v(vmid_pin) v(vout_probe) v(vmid_probe)
-.tran 1n {tlink+30u} uic
+.tran 1n {tlink+30u}
 .meas tran midpoint_start_mv find par('1000*(v(vmid_pin)-v(vout_pin)/2)') at={tlink+10n}
 .meas tran vout_mean avg v(vout_pin) from={tlink+20u} to={tlink+30u}
 .meas tran midpoint_max_mv max par('1000*(v(vmid_probe)-v(vout_probe)/2)') from={tlink+20u} to={tlink+30u}

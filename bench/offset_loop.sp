@@ -19,7 +19,7 @@ vnstart nstart_src 0 {nstart}
 snstart nstart_src xdut.vea_n pre_on 0 fixture_switch
 
 .save v(pre_on) i(lpk_ac) v(vout) v(vss) v(xdut.gp) v(xdut.gn) v(xdut.vea_p) v(xdut.vea_n) v(xdut.lim_p) v(xdut.lim_n)
-.tran 1n {tlink+14.75u} uic
+.tran 1n {tlink+10u} uic
 .control
 run
 set wr_singlescale

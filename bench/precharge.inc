@@ -1,4 +1,6 @@
-* the stack held at vstart by the test fixture until the link starts, so the controller is biased and REF_OK is up
+* the stack held at vstart by the test fixture until the link starts; a deck that includes this starts from
+* the operating point (no uic), so bias, bandgap and offset holds are at their held-supply state at time 0,
+* as they are after 16 us of holding from 0 V (same IBIAS, VREF and VEA within 3 mV, tt)
 vpre pre_src 0 {vstart}
 spre pre_src vout_pin pre_on 0 fixture_switch
 vpremid premid_src 0 {vstart/2}

@@ -1,5 +1,5 @@
 reverse: conductions around a 2 us skip forced by en, after a regulated run-up
-.param vpk=2.3 iload=10e-3 vstart=3.3 regen=1 tlink=16u trunup=6u tafter=5u
+.param vpk=2.3 iload=10e-3 vstart=3.3 regen=1 tlink=2.5u trunup=6u tafter=5u
 .include link.inc
 .include conditions.inc
 .include precharge.inc
@@ -11,7 +11,7 @@ ren en_src en 10k
 rload vout_pin 0 {3.3/iload}
 
 .save i(lpk_ac) v(vout) v(vss) v(xdut.gp) v(xdut.gn) v(xdut.vea_p) v(xdut.vea_n) v(xdut.lim_p) v(xdut.lim_n) v(en)
-.tran 1n {tlink+trunup+2u+tafter} uic
+.tran 1n {tlink+trunup+2u+tafter}
 .control
 run
 set wr_singlescale

@@ -1,5 +1,5 @@
 ringing: full-band supply at the capacitor pin and at the die during regulation
-.param vpk=3.0 iload=10e-3 vstart=3.3 regen=1 tlink=16u
+.param vpk=3.0 iload=10e-3 vstart=3.3 regen=1 tlink=2.5u
 .include link.inc
 .include conditions.inc
 .include precharge.inc
@@ -14,11 +14,11 @@ rload vout_pin 0 {3.3/iload}
 .option trtol=7
 
 .save v(vout_pin) v(vout) v(vss)
-.tran 1n 30u uic
-.meas tran pin_max max v(vout_pin) from=22u to=30u
-.meas tran pin_min min v(vout_pin) from=22u to=30u
+.tran 1n {tlink+14u}
+.meas tran pin_max max v(vout_pin) from={tlink+6u} to={tlink+14u}
+.meas tran pin_min min v(vout_pin) from={tlink+6u} to={tlink+14u}
 .meas tran ripple_full_band_pp param='(pin_max-pin_min)*1000'
-.meas tran die_max max par('v(vout)-v(vss)') from=22u to=30u
-.meas tran die_min min par('v(vout)-v(vss)') from=22u to=30u
+.meas tran die_max max par('v(vout)-v(vss)') from={tlink+6u} to={tlink+14u}
+.meas tran die_min min par('v(vout)-v(vss)') from={tlink+6u} to={tlink+14u}
 .meas tran ripple_die_pp param='(die_max-die_min)*1000'
 .end

@@ -51,7 +51,7 @@ After the 2 us skip of the reverse bench (tt, 2.3 V, 10 mA) every N-side conduct
 Inconsistent start state
 ------------------------
 
-Runs started with `uic` and only the output nodes set left the capacitor ESL and ESR nodes at 0 V, so the stack discharged through 10 mohm into 0.5 nH at t = 0 and the output jumped to 5.4 V. The link netlist now sets every node of the stack and link to its rest voltage. The operating point of the whole circuit with the stack charged does not converge (gmin and source stepping both fail), so the regulated benches hold the stack at 3.3 V with a fixture switch for the first 16 us, until the bandgap has raised REF_OK at every corner (it needs about 13 us at ss -40 C from a standing start), and start the link then.
+Runs started with `uic` and only the output nodes set left the capacitor ESL and ESR nodes at 0 V, so the stack discharged through 10 mohm into 0.5 nH at t = 0 and the output jumped to 5.4 V. The link netlist now sets every node of the stack and link to its rest voltage. The operating point of the whole circuit with the stack charged does not converge (gmin and source stepping both fail), so the regulated benches hold the stack at 3.3 V with a fixture switch for the first 16 us, until the bandgap has raised REF_OK at every corner (it needs about 13 us at ss -40 C from a standing start), and start the link then. (The operating point of the present circuit converges, and the regulated benches now start from it; see the note on sign-off time.)
 
 Start-up figure of a run that never regulated
 ---------------------------------------------
@@ -190,4 +190,9 @@ The bias cell was rebuilt with a self-cascode mirror and a start-up node lifted 
 Ripple after the reference and start-up rework
 ----------------------------------------------
 
-With the new bandgap, PGOOD detector, overvoltage trip and logic in place, the ripple at 10 mA rose by 10 to 23 mV at the three corners (77.7 mV at 3.0 V, tt, against 61.8 mV before, regulation bench, sign-off run), and the mean output at 10 mA fell by about 20 mV to 3.27 to 3.29 V, while the 1 mA figures barely moved. A lower mean at full load only points to a longer path from the skip decision to the next conduction, or to a reference that moves with the switching: the new bandgap now draws its amplifier and flag currents from IBIAS, which it shares with the skip comparator, and the logic's request now passes a multiplexer. A run with those nodes saved was started and stopped unfinished to leave the machine to the sign-off run, so the cause is not yet traced.
+With the new bandgap, PGOOD detector, overvoltage trip and logic in place, the ripple at 10 mA rose by 10 to 23 mV at the three corners (77.7 mV at 3.0 V, tt, against 61.8 mV before, regulation bench, sign-off run), and the mean output at 10 mA fell by about 20 mV to 3.27 to 3.29 V, while the 1 mA figures barely moved. A lower mean at full load only points to a longer path from the skip decision to the next conduction, or to a reference that moves with the switching: the new bandgap now draws its amplifier and flag currents from IBIAS, which it shares with the skip comparator, and the logic's request now passes a multiplexer. A run with those nodes saved was started and stopped unfinished to leave the machine to the sign-off run, so the cause is not yet traced. A later solver-step study, started from the operating point with a 4 us window at 3.0 V, 10 mA, tt (regulation deck), gave a ripple of 57.1, 79.9, 76.7, 56.0 and 167 mV with a largest time step of 0.5, 0.7, 1, 1.5 and 2 ns, and a mean output of 3.286, 3.279, 3.281, 3.243 and 3.159 V. The mean has converged at the benches' 1 ns step to within 5 mV, but the peak-to-peak figure at full load moves by more than 20 mV with the step alone, because it depends on where in the window two conductions fall close together; a change of 10 to 23 mV between revisions is therefore within the figure's own spread, and does not by itself point to a circuit change. At 1.5 ns and more the run loses conductions (mean 40 to 130 mV low), so the 1 ns step stays.
+
+Sign-off time over its budget
+-----------------------------
+
+The clean-clone run of .ci/run took 7449 s on 8 cores, over the 7200 s at which CI is cut, with 912 minutes of simulation. The regulated benches held the stack at 3.3 V for 16 us from a standing start so that the bandgap could raise REF_OK; at the benches' 1 ns largest step that hold alone cost 16085 time steps and 214 s a run (regulation deck, tt), about 190 s in each of some 70 runs. The operating point of the present circuit with the stack held now converges (with gmin stepping at ff_hot) and gives the held state: IBIAS, VREF and both VEA within 3 mV of their values after the 16 us hold (tt), REF_OK high at tt, ss_cold and ff_hot. The regulated, efficiency, ringing, reverse, midpoint and drop-out benches therefore start from it, with a 2.5 us hold that keeps PGOOD low for the first 2 us as before, and measure over the same windows after the link starts. The offset-loop runs were cut from 100 to 67 cycles after the link starts (the row allows 50), and the start-up peak row reads the first 30 us of its start.
