@@ -8,6 +8,7 @@
 .include ../spice/logic.spice
 .include ../spice/sh_p.spice
 .include ../spice/sh_n.spice
+.include ../spice/decap.spice
 
 * shared 5 V gates; where a configuration supplies them with the active diodes, ngspice keeps the first copy
 .include ../spice/gate_inv.spice

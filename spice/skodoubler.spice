@@ -20,6 +20,9 @@ xswn ac vss gn pw vout drive switch_n
 xcmpn ac vss gn pw vea_n act_n drive lim_n zc ibias vout cmp_n
 xshn ac vss pw gn vea_n act_n lim_n pgood ibias vout sh_n
 
+* damped decoupling of the die supply
+xdecap vout vss decap
+
 * wire estimates
 cwire_ac ac 0 1p
 cwire_zc zc 0 100f
