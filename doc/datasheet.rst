@@ -136,62 +136,62 @@ All figures are from the clean-clone sign-off run of this revision, on the schem
      - Limit
    * - Output level
      - 1 to 10 mA, 2.3 and 3.0 V link
-     - 3.282 to 3.307 V
-     - 3.266 to 3.301 V
-     - 3.272 to 3.291 V
+     - 3.282 to 3.310 V
+     - 3.268 to 3.301 V
+     - 3.271 to 3.291 V
      - 3.2 to 3.4 V
    * - Ripple, 20 MHz probe
      - 1 to 10 mA, 2.3 and 3.0 V link
-     - 33 to 78 mV
-     - 27 to 82 mV
-     - 31 to 60 mV
+     - 40 to 80 mV
+     - 27 to 80 mV
+     - 31 to 77 mV
      - 60 mV
    * - Ripple, 20 MHz probe
      - 10 mA, 2.5 and 2.7 V link
-     - 76 and 75 mV
-     - 68 and 73 mV
-     - 69 and 74 mV
+     - 71 and 79 mV
+     - 67 and 59 mV
+     - 62 and 73 mV
      - 60 mV
    * - VCR at the pins, loop off
      - 2.3 V, 10 mA
-     - 1.649
+     - 1.651
      - 1.660
-     - 1.649
+     - 1.650
      - 1.6
    * - PCE
      - 2.3 V, 5 mA
-     - 87.8%
+     - 87.7%
      - 86.3%
-     - 84.1%
+     - 85.6%
      - 75%
    * - Start-up from 0 V to within 2%
      - 2.3 V, 1 mA
-     - 13.0 us
-     - 24.7 us
+     - 13.1 us
+     - 24.9 us
      - 11.3 us
      - 50 us
-   * - Peak output at the die, start from 0 V
+   * - Peak output at the die, start from 0 V, first 30 us
      - 3.0 V, 1 mA
      -
-     - 4.18 V
-     - 3.86 V
+     - 3.76 V
+     - 3.60 V
      - 4.8 V
    * - Peak output at the die, loop off
      - 3.0 V, 1 mA
-     - 5.05 V
-     - 5.37 V
-     - 4.76 V
+     - 4.53 V
+     - 4.58 V
+     - 4.42 V
      - 4.8 V
    * - Start-up from 0 V to within 2%
      - 2.3 V, 10 mA (330 ohm)
      -
-     - 33.6 us
+     - 33.4 us
      -
      - 50 us (project row)
    * - Return after a 5 us link drop-out
      - 2.3 V, 10 mA (330 ohm)
      -
-     - 6.9 us
+     - 6.8 us
      -
      - 50 us (project row)
    * - Regulation threshold, 50 mismatch samples
@@ -258,16 +258,19 @@ Blocks
    * - logic
      - skip_ctrl as 5 V gates: skip decision with pre_skip until REF_OK, balance rule, two flip-flops clocked by the zero crossings and cleared by OV or a low PGOOD, and the gate-driver enable
      - Leakage, 10.8 uA clocked at 6.78 MHz (logic block bench)
+   * - decap
+     - Damped decoupling of the die supply, 200 pF of MIM (about 0.1 mm2) in series with 3 ohm of poly across VOUT and VSS
+     - None
 
 Known limitations
 -----------------
 
 The items below are open and listed in ``signoff/pending``.
 
-- At 10 mA on links from 2.5 to 3.0 V the ripple is 60 to 82 mV over the corners against 60 mV, because every conduction ends at the charge bound and steps the output by about 27 mV; the figures rose by 10 to 23 mV in the revision that added the present reference and start-up blocks, for a reason not yet traced.
+- At 10 mA on links from 2.5 to 3.0 V the ripple is 60 to 82 mV over the corners against 60 mV, because every conduction ends at the charge bound and steps the output by about 27 mV; the peak-to-peak figure at full load depends on where two conductions fall close together, and moves by more than 20 mV with the simulator's time step alone.
 - The reverse-charge row has no value: most runs have too few comparator-ended conductions or an unsettled offset before the skip, and at the release of a skip the P switch can conduct about 0.9 nC backwards for 3.5 ns.
 - The update gain of the offset loops spreads over the corners beyond 0.3 to 0.5; the loops are stable and lock within 10 updates.
-- With the loop held off on the 3.0 V link the die reaches 5.05 V at tt and 5.37 V at ss -40 C, because the package ringing near 1 GHz adds 0.4 to 0.75 V to a pin peak of 4.45 and 4.62 V; the die supply rings by 1.73 V peak-to-peak at 10 mA (ringing bench, tt).
+- The die supply still rings after each switch edge, 707 mV peak-to-peak at the die and 264 mV at the capacitor pin on the 3.0 V link at 10 mA (ringing bench, tt), with the damped decoupling in place.
 - The bias cell's start-up pull-up injects into the core, so the bias current follows VOUT (E9); a rebuilt cell did not start from a held supply.
 - At the crossing of slow devices with low resistors PGOOD rises at 2.34 V, close to the passive level at 10 mA.
 - The active diodes are not yet drawn, so no figure comes from an extracted layout.

@@ -195,7 +195,9 @@ With the new bandgap, PGOOD detector, overvoltage trip and logic in place, the r
 Sign-off time over its budget
 -----------------------------
 
-The clean-clone run of .ci/run took 7449 s on 8 cores, over the 7200 s at which CI is cut, with 912 minutes of simulation. The regulated benches held the stack at 3.3 V for 16 us from a standing start so that the bandgap could raise REF_OK; at the benches' 1 ns largest step that hold alone cost 16085 time steps and 214 s a run (regulation deck, tt), about 190 s in each of some 70 runs. The operating point of the present circuit with the stack held now converges (with gmin stepping at ff_hot) and gives the held state: IBIAS, VREF and both VEA within 3 mV of their values after the 16 us hold (tt), REF_OK high at tt, ss_cold and ff_hot. The regulated, efficiency, ringing, reverse, midpoint and drop-out benches therefore start from it, with a 2.5 us hold that keeps PGOOD low for the first 2 us as before, and measure over the same windows after the link starts. The offset-loop runs were cut from 100 to 67 cycles after the link starts (the row allows 50), and the start-up peak row reads the first 30 us of its start.
+The clean-clone run of .ci/run took 7449 s on 8 cores, over the 7200 s at which CI is cut, with 912 minutes of simulation. The regulated benches held the stack at 3.3 V for 16 us from a standing start so that the bandgap could raise REF_OK; at the benches' 1 ns largest step that hold alone cost 16085 time steps and 214 s a run (regulation deck, tt), about 190 s in each of some 70 runs. The operating point of the present circuit with the stack held now converges (with gmin stepping at ff_hot) and gives the held state: IBIAS, VREF and both VEA within 3 mV of their values after the 16 us hold (tt), REF_OK high at tt, ss_cold and ff_hot. The regulated, efficiency, ringing, reverse, midpoint and drop-out benches therefore start from it, with a 2.5 us hold that keeps PGOOD low for the first 2 us as before, and measure over the same windows after the link starts. The offset-loop runs were cut from 100 to 67 cycles after the link starts (the row allows 50), and the start-up peak row reads the first 30 us of its start. The clean-clone run then took 5872 s with 681 minutes of simulation, of which the 40 reverse runs took 267; it stays over the 240 minute budget, listed.
+
+With the start from the operating point the reverse row valued 2 runs instead of 8 at ff_hot, and 10 of its 20 ff_hot runs ended without a comparator-ended P conduction in the 5 us after the skip (sign-off run). Samples 1 and 2 at ff_hot behave the same without the damped decoupling, so the change comes with the start, although the state at the link start agrees within 3 mV. The order of conductions and skips in these runs depends that strongly on small differences, as the ripple's does on the time step, and the row stays without a value.
 
 Die supply ringing
 ------------------

@@ -21,19 +21,19 @@ Plan review
      - High
      - Stiff Thevenin link (5 ohm) across a 1 uH, 551 pF, Q = 30 coil, and a current limit sensed against a switch replica that ends a conduction at 150 to 200 mA.
      - Rows ripple and vout_level at 2.3 and 3.0 V; a recorded run with the limit disabled.
-     - The peak trip is replaced by a charge bound (E6). With it the ripple rows are unmet at 3.0 V and 10 mA: 61.8, 59.0 and 76.0 mV at tt, ss_cold and ff_hot (sign-off run of this revision), listed. With the peak trip disabled (make record-no-limit, tt, an earlier revision) the ripple at 3.0 V was 67.1 mV at 1 mA and 91.3 mV at 10 mA; that record was not rerun with the charge bound.
+     - The peak trip is replaced by a charge bound (E6). With it the ripple rows are unmet at 3.0 V and 10 mA: 79.8, 79.8 and 76.7 mV at tt, ss_cold and ff_hot (sign-off run), listed. With the peak trip disabled (make record-no-limit, tt, an earlier revision) the ripple at 3.0 V was 67.1 mV at 1 mA and 91.3 mV at 10 mA; that record was not rerun with the charge bound.
    * - D2
      - Skip decision latency (up to 127 ns) left out of the ripple budget.
      - High
      - Latency included in the budget model.
      - Row ripple at 10 mA, both links, every corner.
-     - Unmet at 3.0 V and 10 mA in this revision: 61.8, 59.0 and 76.0 mV (tt, ss_cold, ff_hot, sign-off run), listed with the ripple row; 49.1, 57.1 and 49.2 mV with the peak trip of the first circuit.
+     - Unmet at 3.0 V and 10 mA: 79.8, 79.8 and 76.7 mV (tt, ss_cold, ff_hot, sign-off run), listed with the ripple row; 49.1, 57.1 and 49.2 mV with the peak trip of the first circuit. At full load one window's peak-to-peak figure moves by more than 20 mV with the simulator's time step alone (design notes, ripple after the reference and start-up rework).
    * - D3
      - Start-up locked near 1 V because passive mode tied each gate to its well, as a skip does.
      - High
      - Passive mode is its own state: the comparators release the gates and a passive network in each switch block biases them.
      - Row startup at every corner; the passive bench of the switch blocks.
-     - Partly: from 0 V the rectifier reaches regulation in 47.2 us at tt and 17.6 us at ff_hot, but at ss_cold the output stops near 0.7 V (sign-off run of this revision); open, listed.
+     - Met: from 0 V the rectifier reaches regulation in 13.09, 24.87 and 11.34 us at tt, ss_cold and ff_hot (sign-off run); the stall near 0.7 V at ss_cold of the earlier revision was cured by the gate-driver enable (design notes, start-up stalled at the slow cold corner).
    * - D4
      - Passive level (1.8 to 2.06 V) below the hand-over threshold at ss -40 C.
      - High
@@ -45,13 +45,13 @@ Plan review
      - High
      - Reference-free overvoltage trip (OV, about 4.4 V) in the start-up detector forces a skip in every mode.
      - Project row ov_peak: peak output with REG_EN low at 3.0 V and 1 mA, at most 4.8 V.
-     - 4.82 V at tt, unmet, 4.77 V at ss_cold and 4.74 V at ff_hot (sign-off run of this revision); open, listed. The start with REF_OK held low is not built.
+     - Met at the die with the filtered trip of E8 and the damped decoupling of E11: 4.53, 4.58 and 4.42 V at tt, ss_cold and ff_hot (sign-off run). The start from 0 V on the 3.0 V link, with the loop at pre_skip until REF_OK, peaks at 3.76 and 3.60 V at the die over its first 30 us (ss_cold, ff_hot).
    * - D6
      - Switch resistance and link too weak for 10 mA at 2.3 V, ff 125 C.
      - High
      - Stiff link and a switch budget of 1.2 ohm at tt (6 mm PMOS, 2 mm NMOS).
      - Rows vout_level and ripple at 2.3 V and 10 mA at ff_hot.
-     - Met at ff_hot: 3.270 V and 54.8 mV at 2.3 V and 10 mA (sign-off run of this revision).
+     - Met at ff_hot: 3.272 V and 57.9 mV at 2.3 V and 10 mA (sign-off run).
    * - D7
      - Reverse-charge bench could not lock in its run-up, and the run count overran CI.
      - High
@@ -63,13 +63,13 @@ Plan review
      - Medium
      - The figure counts the first comparator-ended conduction after the skip, at 2.3 V and 10 mA.
      - A recorded run with VEA held at its reset value must give more than 10%; later a planted fault.
-     - Recorded (make record-vea-held, tt, schematic, this revision): with VEA held at its zero-offset end the figure is 33.6%, from the worst of the last five P conductions before the skip (the first comparator-ended conductions after it return 27.6% on P and 20.6% on N). The planted fault of the offset loop is hold_cap_by_side (review of the first circuit, E3), and the sign-off run catches it.
+     - Recorded (make record-vea-held, tt, schematic, an earlier revision that held the stack 16 us before the link): with VEA held at its zero-offset end the figure is 33.6%, from the worst of the last five P conductions before the skip (the first comparator-ended conductions after it return 27.6% on P and 20.6% on N). The planted fault of the offset loop is hold_cap_by_side (review of the first circuit, E3), and the sign-off run catches it.
    * - D9
      - The sampled error is smaller than the gate feedthrough when sampled after turn-off.
      - Medium
      - The switch voltage is sampled at the start of the turn-off edge, while the channel conducts.
      - Row offset_loop_lock at ss_cold and ff_hot, and with the extracted AC node once drawn.
-     - Met on the schematic at every corner: 13, 9 and 9 cycles at tt, ss_cold and ff_hot (sign-off run of this revision). The extracted AC node waits for the layout.
+     - Met on the schematic at every corner: 13, 9 and 9 cycles at tt, ss_cold and ff_hot (sign-off run). The extracted AC node waits for the layout.
    * - D10
      - Conduction loss taken from the wrong pulse shape.
      - Medium
@@ -105,7 +105,7 @@ A second reading of the plan found the cases below. Nothing was simulated for th
      - Current-limited conductions make the capacitor midpoint drift on a strong link.
      - Favour the half-cycle that charges the lower capacitor, from a VMID against VOUT/2 comparison.
      - A 3.0 V, 10 mA run of 100 us from an unbalanced stack.
-     - Built as the balance comparator and rule (E5); the run became the 30 us midpoint row of the revised plan, met at tt (2.13%, sign-off run of this revision) and recorded at ss_cold (2.17%).
+     - Built as the balance comparator and rule (E5); the run became the 30 us midpoint row of the revised plan, met at tt (2.16%, sign-off run) and recorded at ss_cold on an earlier revision (2.17%).
    * - R4
      - The start-up figure ignored overshoot and a late REF_OK.
      - Start-up time is the last entry into the band of 98 to 102% of the regulated level, and a run that does not end regulating counts the whole run.
@@ -150,7 +150,7 @@ The first transistor-level circuit was read netlist by netlist, its reverse and 
      - The reverse figure read VEA where the die ground rings, gave no value on a locked loop, and could pass a frozen loop; the run-up was 27 cycles.
      - The figure is the larger of the first comparator-ended conduction after the skip and the worst of the last five before it, VEA is read 2 ns before turn-on against its own rail, the lock check is a ten-update trend under 10 mV, and the run-up starts VEA at the middle of its range.
      - Row reverse_charge at ss_cold and ff_hot over 20 samples; the recorded VEA-held run must exceed 10%; the measurement's tests.
-     - Built and tested (tests of the measurement); the row has no value: 24 of 40 runs are unsettled or have fewer than ten comparator-ended conductions before the skip, and five valued runs read 7.4e4 to 1.7e5% from a reverse P conduction at the release of the skip (sign-off run), listed. The VEA-held recorded run (make record-vea-held, tt) gives 33.6%, above 10%.
+     - Built and tested (tests of the measurement); the row has no value: 38 of 40 runs are unsettled, have fewer than ten comparator-ended conductions before the skip or none after it, or have a conduction without forward charge, the two valued runs read 1.13 and 1.35% (ff_hot), and two unsettled runs read 8.1e4 and 1.0e5% from a reverse P conduction at the release of the skip (sign-off run), listed. The VEA-held recorded run (make record-vea-held, tt) gives 33.6%, above 10%.
    * - E5
      - After a skip the midpoint drifts: N conductions end at the limit and the imbalance grows to 102 mV (tt, 2.3 V, 10 mA).
      - bal_cmp flags VMID beyond plus and minus 60 mV of VOUT/2, and the logic then enables only the half-cycle that charges the lower capacitor (logic netlist and rtl/skip_ctrl.sv).
@@ -165,12 +165,12 @@ The first transistor-level circuit was read netlist by netlist, its reverse and 
      - A 10 mA load holds the output in passive mode below the PGOOD threshold after a drop-out or a cold start at ss -40 C.
      - The controller working from 1.8 V, the hand-over at 2.0 and 2.2 V.
      - Start from 0 V and 5 us drop-out at 2.3 V and 330 ohm at ss_cold; a passive-level run at ss -40 C.
-     - The passive level at 10 mA is 2.355 V and at 1 mA 3.150 V at ss -40 C, PGOOD rises at 2.199 V and falls at 2.005 V, and both switches conduct forward every half-cycle down to a held output of 1.7 V (``make record-passive-level``). From 0 V at ss_cold, 2.3 V and 330 ohm the output reaches regulation in 33.58 us (startup_full_load), and after a 5 us drop-out it falls to 2.37 V without PGOOD falling and returns in 6.89 us (dropout_recovery), both met (sign-off run). The start at 10 mA takes 21.93 us at tt and 19.5 us at ff_hot (``make record-full-load``); the drop-out records at those corners were stopped unfinished (listed, full_load_record).
+     - The passive level at 10 mA is 2.355 V and at 1 mA 3.150 V at ss -40 C, PGOOD rises at 2.199 V and falls at 2.005 V, and both switches conduct forward every half-cycle down to a held output of 1.7 V (``make record-passive-level``). From 0 V at ss_cold, 2.3 V and 330 ohm the output reaches regulation in 33.44 us (startup_full_load), and after a 5 us drop-out it falls to 2.37 V without PGOOD falling and returns in 6.80 us (dropout_recovery), both met (sign-off run). The start at 10 mA takes 21.93 us at tt and 19.5 us at ff_hot (``make record-full-load``); the drop-out records at those corners were stopped unfinished (listed, full_load_record).
    * - E8
      - OV trip 4.17 to 4.69 V over corners, and the loop-off peak reaches 4.83 V at ff_hot.
      - A temperature-compensated trip behind a 5 to 10 ns filter that ends the conduction in progress.
      - ov_peak at every corner; a 3.0 V start from 0 V.
-     - The trip is 4.14 to 4.22 V at the three corners and 4.16 to 4.22 V at the four crossings, behind a filter of about 6 ns, acting 15 to 26 ns after a 100 mV step (overvoltage block bench, ``make record-crossings``); OV clears both flip-flops, which ends a conduction (logic block bench, 0.73 ns from OV to act_n). ov_peak at the die is 5.05, 5.37 and 4.76 V at tt, ss_cold and ff_hot (4.45, 4.62 and 4.33 V at the pin), unmet at tt and ss_cold because of the die's ringing, listed; the 3.0 V start from 0 V peaks at 4.18 and 3.86 V at the die at ss_cold and ff_hot, met (sign-off run).
+     - The trip is 4.14 to 4.22 V at the three corners and 4.16 to 4.22 V at the four crossings, behind a filter of about 6 ns, acting 15 to 26 ns after a 100 mV step (overvoltage block bench, ``make record-crossings``); OV clears both flip-flops, which ends a conduction (logic block bench, 0.73 ns from OV to act_n). With the damped decoupling of the die supply (E11) ov_peak at the die is 4.53, 4.58 and 4.42 V at tt, ss_cold and ff_hot (4.30, 4.35 and 4.21 V at the pin), met, against 5.05, 5.37 and 4.76 V without it; the first 30 us of the 3.0 V start from 0 V peak at 3.76 and 3.60 V at the die at ss_cold and ff_hot, met (sign-off run).
    * - E9
      - The bias start-up path never releases, so the bias current follows VOUT.
      - A start-up path that turns fully off.
@@ -190,7 +190,7 @@ The first transistor-level circuit was read netlist by netlist, its reverse and 
      - The clean-clone CI took 69 minutes on 8 cores, the reverse row 185 to 286 CPU minutes.
      - A faster netlist and solver settings that each bench's accuracy check accepts.
      - .ci/run prints its duration and each bench's CPU time.
-     - Open: the clean-clone run of .ci/run took 124 minutes on 8 cores with one or two other simulations beside it for its first 75 minutes, and its runs report 912 minutes between them, the reverse row 359 of them; the CPU report of .ci/run counts each run's whole process. Solver settings (gear, KLU, reltol 2e-3, trtol 20) cut the cost of a switching run, but the netlist was not made fast enough for the reverse row's 210 CPU minute budget.
+     - Open: the clean-clone run of .ci/run took 98 minutes on 8 cores and its runs report 681 minutes between them, the reverse row 267 of them, after the regulated benches began to start from the operating point of the held stack (124 minutes and 912 before). A solver-step study accepts the 1 ns largest step for the mean output (within 5 mV of 0.5 ns) and rejects 1.5 ns and more, which lose conductions; reltol 5e-3 and device bypass saved 3 to 19% in single runs and abstol 1e-10 and vntol 1e-5 nothing (regulation deck, tt, 3.0 V, 10 mA); none was adopted, because the gain is within the spread between runs on a loaded machine and each setting moves the full-load ripple as much as the time step does. The reverse row stays over its 210 CPU minute budget, listed (ci_time).
    * - E13
      - ``make test`` needs pytest, which only .ci/run installs.
      - The test command installs what it uses, or uses the standard library.
@@ -205,12 +205,12 @@ The first transistor-level circuit was read netlist by netlist, its reverse and 
      - A late REF_OK lets the output overshoot, and the start-up row fails at ss -40 C.
      - A reference-free regulation level of about 3.45 V until REF_OK, or REF_OK before VOUT reaches 3.3 V.
      - Row startup at every corner.
-     - Met: startup 12.96, 24.68 and 11.25 us at tt, ss_cold and ff_hot, with REF_OK at 12.7, 18.6 and 8.1 us and the loop held at pre_skip (about 3.45 V) until then (sign-off run).
+     - Met: startup 13.09, 24.87 and 11.34 us at tt, ss_cold and ff_hot, with REF_OK at 12.7, 18.7 and 8.1 us and the loop held at pre_skip (about 3.45 V) until then (sign-off run).
    * - F3
      - An OV trip below 3.95 V would end conductions in the loop-off run through the die's ringing.
      - OV senses through a 5 to 10 ns filter, trip between 4.05 and 4.4 V.
      - Row vcr at every corner with the new OV; ov_peak and the 3.0 V start at the die.
-     - Met for the conversion ratio: vcr 1.649, 1.660 and 1.649 with the new trip (sign-off run). The 3.0 V start from 0 V peaks at 4.18 V (ss_cold) and 3.86 V (ff_hot) at the die, met; ov_peak at the die is unmet (E8) (sign-off run).
+     - Met: vcr 1.651, 1.660 and 1.650 with the new trip; the first 30 us of the 3.0 V start from 0 V peak at 3.76 V (ss_cold) and 3.60 V (ff_hot) at the die, and ov_peak at the die is 4.42 to 4.58 V (E8) (sign-off run).
    * - F4
      - No peak trip fits the conduction-limit window.
      - A charge bound of 2.4 to 3.0 nC at every corner.

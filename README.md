@@ -25,39 +25,39 @@ Every figure below comes from the clean-clone run of `.ci/run` on this revision 
 
 | Row | Limit | tt | ss_cold (ss, -40 C) | ff_hot (ff, 125 C) | Status |
 |---|---|---|---|---|---|
-| vout_level, 1 to 10 mA, 2.3 and 3.0 V | 3.2 to 3.4 V | 3.282 to 3.307 | 3.266 to 3.301 | 3.272 to 3.291 | met |
-| ripple, same runs, 20 MHz probe | at most 60 mV | 33.4 to 77.7 | 27.0 to 81.8 | 31.1 to 60.3 | unmet at 3.0 V, 10 mA (tt 77.7, ss_cold 81.8, ff_hot 60.3) |
-| vout_level_mid_link, 2.5 and 2.7 V, 10 mA | 3.2 to 3.4 V | 3.283, 3.284 | 3.276, 3.266 | 3.267, 3.272 | met |
-| ripple_mid_link, 2.5 and 2.7 V, 10 mA | at most 60 mV | 75.6, 75.1 | 67.7, 72.9 | 68.7, 73.8 | unmet |
-| vcr, loop off, 2.3 V, 10 mA | at least 1.6 | 1.649 | 1.660 | 1.649 | met |
-| pce, 2.3 V, 5 mA | at least 75% | 87.8 | 86.3 | 84.1 | met on the schematic; the row asks for extracted active diodes, not drawn yet |
-| pce_typical (stretch) | at least 80% | 87.8 |  |  | met on the schematic |
-| startup, 2.3 V, 1 mA, from 0 V | at most 50 us | 12.96 | 24.68 | 11.25 | met (REF_OK at 12.7, 18.6 and 8.1 us) |
-| reverse_charge, 20 mismatch samples | at most 10% |  | no value (unsettled or too few comparator-ended conductions in all 20) | 8 of 20 valued, 1.21 to 3.02% | no value: 32 of 40 runs unsettled, with too few comparator-ended conductions, or with a conduction without forward charge; 3 unsettled runs show 6.3e4 to 1.2e5% from a reverse conduction at the release of the skip |
+| vout_level, 1 to 10 mA, 2.3 and 3.0 V | 3.2 to 3.4 V | 3.282 to 3.310 | 3.268 to 3.301 | 3.271 to 3.291 | met |
+| ripple, same runs, 20 MHz probe | at most 60 mV | 40.3 to 79.8 | 27.4 to 79.8 | 30.7 to 76.7 | unmet at 3.0 V, 10 mA (tt 79.8, ss_cold 79.8, ff_hot 76.7) |
+| vout_level_mid_link, 2.5 and 2.7 V, 10 mA | 3.2 to 3.4 V | 3.288, 3.285 | 3.274, 3.274 | 3.273, 3.271 | met |
+| ripple_mid_link, 2.5 and 2.7 V, 10 mA | at most 60 mV | 70.7, 78.7 | 67.3, 59.1 | 62.4, 73.2 | unmet except at 2.7 V, ss_cold |
+| vcr, loop off, 2.3 V, 10 mA | at least 1.6 | 1.651 | 1.660 | 1.650 | met |
+| pce, 2.3 V, 5 mA | at least 75% | 87.7 | 86.3 | 85.6 | met on the schematic; the row asks for extracted active diodes, not drawn yet |
+| pce_typical (stretch) | at least 80% | 87.7 |  |  | met on the schematic |
+| startup, 2.3 V, 1 mA, from 0 V | at most 50 us | 13.09 | 24.87 | 11.34 | met (REF_OK at 12.7, 18.7 and 8.1 us) |
+| reverse_charge, 20 mismatch samples | at most 10% |  | no value (unsettled, too few comparator-ended conductions or no forward charge in all 20) | 2 of 20 valued, 1.13 and 1.35% | no value: 38 of 40 runs unsettled, with too few comparator-ended conductions before or none after the skip, or with a conduction without forward charge; 2 unsettled runs show 8.1e4 and 1.0e5% from a reverse conduction at the release of the skip |
 | iq | at most 300 uA | 219.2 |  |  | met |
-| function_typical, 3.0 V, 5 mA | 3.2 to 3.4 V | 3.294 |  |  | met |
-| function | 3.2 to 3.4 V | 3.294 | 3.278 | 3.283 | met |
-| offset_loop_lock, worse of two starts | at most 50 cycles | 12 | 9 | 9 | met |
+| function_typical, 3.0 V, 5 mA | 3.2 to 3.4 V | 3.295 |  |  | met |
+| function | 3.2 to 3.4 V | 3.295 | 3.282 | 3.283 | met |
+| offset_loop_lock, worse of two starts | at most 50 cycles | 13 | 9 | 9 | met |
 | bias_startup, 10 us and 1 ms ramps | at most 10 us | 1.97 | 4.16 | 0.008 | met |
-| ov_peak (project row), loop off, 3.0 V, 1 mA, at the die | at most 4.8 V | 5.05 | 5.37 | 4.76 | unmet at tt and ss_cold (at the pin 4.45, 4.62, 4.33 V) |
-| ov_start_peak (project row), start from 0 V, 3.0 V, 1 mA, at the die | at most 4.8 V |  | 4.18 | 3.86 | met |
-| startup_full_load (project row), 2.3 V, 10 mA, from 0 V | at most 50 us |  | 33.58 |  | met |
-| dropout_recovery (project row), 5 us drop-out, 2.3 V, 10 mA | at most 50 us |  | 6.89 (lowest output 2.37 V, PGOOD stays high) |  | met |
+| ov_peak (project row), loop off, 3.0 V, 1 mA, at the die | at most 4.8 V | 4.53 | 4.58 | 4.42 | met (at the pin 4.30, 4.35, 4.21 V) |
+| ov_start_peak (project row), first 30 us of a start from 0 V, 3.0 V, 1 mA, at the die | at most 4.8 V |  | 3.76 | 3.60 | met |
+| startup_full_load (project row), 2.3 V, 10 mA, from 0 V | at most 50 us |  | 33.44 |  | met |
+| dropout_recovery (project row), 5 us drop-out, 2.3 V, 10 mA | at most 50 us |  | 6.80 (lowest output 2.37 V, PGOOD stays high) |  | met |
 | bandgap_phase_margin (project row) | at least 45 deg | 68.6 | 61.7 | 65.5 | met |
 | regulation_threshold_rise and _fall (project rows), 50 samples | 3.22 to 3.38 V | 3.260 to 3.371 rising, 3.248 to 3.359 falling | 3.251 to 3.364, 3.241 to 3.354 | 3.250 to 3.355, 3.238 to 3.344 | met |
-| midpoint_balance (project row), 3.0 V, 10 mA, 0.3 V off balance | at most 5% | 2.18 | 2.17 (`make record-midpoint`, previous revision) |  | met |
+| midpoint_balance (project row), 3.0 V, 10 mA, 0.3 V off balance | at most 5% | 2.16 | 2.17 (`make record-midpoint`, previous revision) |  | met |
 | charge_bound_low and _high (project rows), 2.6 and 3.0 V | 2.4 to 3.0 nC | 2.591 to 2.774 | 2.516 to 2.859 | 2.655 to 2.736 | met |
 | update_gain_p (project row), 2.3 V | 0.3 to 0.5 | 0.467 | 0.870 | 0.327 | unmet at ss_cold |
 | update_gain_n (project row), 2.3 V | 0.3 to 0.5 | 0.430 | 0.916 | 0.290 | unmet at ss_cold and ff_hot |
 | lock_updates_p and _n (project rows), 2.3 V | at most 10 updates | 10, 8 | 7, 5 | 10, 9 | met |
-| ripple_die (stretch, project row), 3.0 V, 10 mA, full band | at most 60 mV | 1735 at the die, 578 at the pin |  |  | unmet, printed |
+| ripple_die (stretch, project row), 3.0 V, 10 mA, full band | at most 60 mV | 708 at the die, 264 at the pin |  |  | unmet, printed |
 | model_ripple, logic and flow rows |  |  |  |  | not built |
 
 The planted fault (hold_cap_by_side, the P-side hold capacitor scaled by its side instead of its area) makes lock_updates_p fail, as its entry asks (faults check passed). Open items, with their measured values, recorded attempts and reasons, are listed in `signoff/pending`, which `.ci/run` prints. The ripple at 10 mA over the link range was recorded by `make sweep-ripple` on the previous revision in Ripple over the link amplitude (tt: 51.8 mV at 2.3 V, 60.8 to 64.2 mV from 2.4 to 3.0 V). Records of this revision are in doc/records/ and summarised in the datasheet and in Crossings: the bandgap over 300 mismatch samples at tt (`make record-bandgap-mismatch`: VREF sigma 0.455% of its mean, REF_OK high in every sample), the passive level and PGOOD levels at ss -40 C (`make record-passive-level`: 2.355 V at 10 mA, 3.150 V at 1 mA, PGOOD at 2.199 and 2.005 V, controller working from 1.7 V) and each block's shortest bench at four crossings (`make record-crossings`). `make record-full-load` gives 21.93 us at tt and 19.5 us at ff_hot for the start at 10 mA; its drop-out runs were stopped unfinished. The design review of the plan and of the first circuit, with their status, is in Design review, and the failures met while designing in Design notes; all three are in doc/.
 
 ### Simulation time
 
-The clean-clone run of `.ci/run` on this revision took 7449 s (124 minutes) on 8 cores, with 257 ngspice runs reporting 54734 s of elapsed time between them (912 minutes; the 40 runs of the reverse row 21569 s, the six start-up runs 6506 s, the 150 regulation-threshold samples 434 s). During its first 75 minutes the machine also ran the crossing record and the passive-level record, one or two simulations beside the eight of the sign-off, so both figures are high. That is far over the 30 minute aim and the 240 CPU minute budget and over the 120 minute limit on this loaded machine; the clean-clone run of the previous revision took 108 minutes here and 95 minutes in CI.
+The clean-clone run of `.ci/run` on this revision took 5872 s (98 minutes) on 8 cores, with 257 ngspice runs reporting 40878 s of elapsed time between them (681 minutes; the 40 runs of the reverse row 16018 s, the 18 regulation runs 6778 s, the six start-up runs 5299 s). The previous revision took 7449 s here, over the 120 minute limit, until the regulated benches began to start from the operating point of the held stack instead of a 16 us hold (design notes, sign-off time over its budget). The run is still far over the 30 minute aim and the 240 CPU minute budget, which is listed in `signoff/pending`.
 
 ## Use
 
