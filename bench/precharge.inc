@@ -1,6 +1,7 @@
-* the stack held at vstart by the test fixture until the link starts; a deck that includes this starts from
-* the operating point (no uic), so bias, bandgap and offset holds are at their held-supply state at time 0,
-* as they are after 16 us of holding from 0 V (same IBIAS, VREF and VEA within 3 mV, tt)
+* the stack held at vstart by the test fixture until the link starts
+* the regulated decks start from the operating point (no uic), so bias, bandgap and offset holds are at their
+* held-supply state at time 0, as after 16 us of holding from 0 V (IBIAS, VREF and VEA within 3 mV, tt); the
+* loop-off decks (vcr, ovpeak, offset_loop) keep uic and a 2 to 3 us hold, as their figures need no REF_OK
 vpre pre_src 0 {vstart}
 spre pre_src vout_pin pre_on 0 fixture_switch
 vpremid premid_src 0 {vstart/2}

@@ -1,5 +1,5 @@
 startup: from a discharged output to regulation
-.param vpk=2.3 iload=1e-3 vstart=0 regen=1 tlink=0 tstop=60u
+.param vpk=2.3 iload=1e-3 vstart=0 regen=1 tlink=0
 .include link.inc
 .include conditions.inc
 .include ../spice/skodoubler.spice
@@ -14,7 +14,7 @@ rprobe vout_pin vout_probe 100
 cprobe vout_probe 0 80p
 
 .save v(vout_pin) v(vout_probe) v(pgood) v(xdut.ref_ok) v(vout) v(vss)
-.tran 1n {tstop} uic
+.tran 1n 60u uic
 .control
 run
 set wr_singlescale

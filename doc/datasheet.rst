@@ -170,7 +170,7 @@ All figures are from the clean-clone sign-off run of this revision, on the schem
      - 24.9 us
      - 11.3 us
      - 50 us
-   * - Peak output at the die, start from 0 V, first 30 us
+   * - Peak output at the die, start from 0 V
      - 3.0 V, 1 mA
      -
      - 3.76 V
@@ -267,7 +267,7 @@ Known limitations
 
 The items below are open and listed in ``signoff/pending``.
 
-- At 10 mA on links from 2.5 to 3.0 V the ripple is 60 to 82 mV over the corners against 60 mV, because every conduction ends at the charge bound and steps the output by about 27 mV; the peak-to-peak figure at full load depends on where two conductions fall close together, and moves by more than 20 mV with the simulator's time step alone.
+- At 10 mA on links from 2.5 to 3.0 V the ripple is 59 to 80 mV over the corners against 60 mV, above it in eight of the nine runs (sign-off run), because every conduction ends at the charge bound and steps the output by about 27 mV. The peak-to-peak figure at full load depends on where two conductions fall close together, and moved from 56 to 80 mV with the simulator's time step alone (solver-step study in Design notes, regulation bench, tt, 3.0 V).
 - The reverse-charge row has no value: most runs have too few comparator-ended conductions or an unsettled offset before the skip, and at the release of a skip the P switch can conduct about 0.9 nC backwards for 3.5 ns.
 - The update gain of the offset loops spreads over the corners beyond 0.3 to 0.5; the loops are stable and lock within 10 updates.
 - The die supply still rings after each switch edge, 707 mV peak-to-peak at the die and 264 mV at the capacitor pin on the 3.0 V link at 10 mA (ringing bench, tt), with the damped decoupling in place.

@@ -195,11 +195,11 @@ With the new bandgap, PGOOD detector, overvoltage trip and logic in place, the r
 Sign-off time over its budget
 -----------------------------
 
-The clean-clone run of .ci/run took 7449 s on 8 cores, over the 7200 s at which CI is cut, with 912 minutes of simulation. The regulated benches held the stack at 3.3 V for 16 us from a standing start so that the bandgap could raise REF_OK; at the benches' 1 ns largest step that hold alone cost 16085 time steps and 214 s a run (regulation deck, tt), about 190 s in each of some 70 runs. The operating point of the present circuit with the stack held now converges (with gmin stepping at ff_hot) and gives the held state: IBIAS, VREF and both VEA within 3 mV of their values after the 16 us hold (tt), REF_OK high at tt, ss_cold and ff_hot. The regulated, efficiency, ringing, reverse, midpoint and drop-out benches therefore start from it, with a 2.5 us hold that keeps PGOOD low for the first 2 us as before, and measure over the same windows after the link starts. The offset-loop runs were cut from 100 to 67 cycles after the link starts (the row allows 50), and the start-up peak row reads the first 30 us of its start. The clean-clone run then took 5872 s with 681 minutes of simulation, of which the 40 reverse runs took 267; it stays over the 240 minute budget, listed.
+The clean-clone run of .ci/run took 7449 s on 8 cores, over the 7200 s at which CI is cut, with 912 minutes of simulation. The regulated benches held the stack at 3.3 V for 16 us from a standing start so that the bandgap could raise REF_OK; at the benches' 1 ns largest step that hold alone cost 16085 time steps and 214 s a run (regulation deck, tt), about 190 s in each of some 70 runs. The operating point of the present circuit with the stack held now converges (with gmin stepping at ff_hot) and gives the held state: IBIAS, VREF and both VEA within 3 mV of their values after the 16 us hold (tt), REF_OK high at tt, ss_cold and ff_hot. The regulated, efficiency, ringing, reverse, midpoint and drop-out benches therefore start from it, with a 2.5 us hold that keeps PGOOD low for the first 2 us as before, and measure over the same windows after the link starts. The offset-loop runs were cut from 100 to 67 cycles after the link starts (the row allows 50). The clean-clone run then took 5872 s with 681 minutes of simulation, of which the 40 reverse runs took 267; it stays over the 240 minute budget, listed.
 
 With the start from the operating point the reverse row valued 2 runs instead of 8 at ff_hot, and 10 of its 20 ff_hot runs ended without a comparator-ended P conduction in the 5 us after the skip (sign-off run). Samples 1 and 2 at ff_hot behave the same without the damped decoupling, so the change comes with the start, although the state at the link start agrees within 3 mV. The order of conductions and skips in these runs depends that strongly on small differences, as the ripple's does on the time step, and the row stays without a value.
 
 Die supply ringing
 ------------------
 
-After each switch edge the die supply rang near 1 GHz, 1735 mV peak-to-peak at the die and 578 mV at the capacitor pin on the 3.0 V link at 10 mA (ringing bench, tt), because the die's own small capacitance sat between the 1 nH VOUT and VSS pins with almost no loss. In the loop-off run on the 3.0 V link it took the die to 5.05 V at tt and 5.37 V at ss_cold while the capacitor pin stayed at 4.45 and 4.62 V (ovpeak bench, sign-off run of the previous revision), so the overvoltage trip could not keep the die under its 4.8 V limit. A damped decoupling across the die supply (decap cell) now places 200 pF of MIM in series with 3 ohm of poly, close to the characteristic impedance of the pins and that capacitance. It holds the die at 4.53, 4.58 and 4.42 V at tt, ss_cold and ff_hot (ovpeak bench), and the full-band swing at 707 mV at the die and 264 mV at the pin (ringing bench, tt). The die's peak in a start from 0 V on the 3.0 V link is 3.76 V at ss_cold and 3.60 V at ff_hot (startup bench, first 30 us). The 112 MIM units take about 0.1 mm2, which can lie over the controller.
+After each switch edge the die supply rang near 1 GHz, 1735 mV peak-to-peak at the die and 578 mV at the capacitor pin on the 3.0 V link at 10 mA (ringing bench, tt), because the die's own small capacitance sat between the 1 nH VOUT and VSS pins with almost no loss. In the loop-off run on the 3.0 V link it took the die to 5.05 V at tt and 5.37 V at ss_cold while the capacitor pin stayed at 4.45 and 4.62 V (ovpeak bench, sign-off run of the previous revision), so the overvoltage trip could not keep the die under its 4.8 V limit. A damped decoupling across the die supply (decap cell) now places 200 pF of MIM in series with 3 ohm of poly, close to the characteristic impedance of the pins and that capacitance. It holds the die at 4.53, 4.58 and 4.42 V at tt, ss_cold and ff_hot (ovpeak bench), and the full-band swing at 707 mV at the die and 264 mV at the pin (ringing bench, tt). The die's peak in a start from 0 V on the 3.0 V link is 3.76 V at ss_cold and 3.60 V at ff_hot (startup bench, 60 us). The 112 MIM units take about 0.1 mm2, which can lie over the controller. In a run with the damping node saved the 3 ohm resistor carries 8.1 mA rms and 72 mA peak at 3.0 V and 10 mA (ringing bench, tt), which its width of 16 um has not yet been checked against.

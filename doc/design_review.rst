@@ -45,7 +45,7 @@ Plan review
      - High
      - Reference-free overvoltage trip (OV, about 4.4 V) in the start-up detector forces a skip in every mode.
      - Project row ov_peak: peak output with REG_EN low at 3.0 V and 1 mA, at most 4.8 V.
-     - Met at the die with the filtered trip of E8 and the damped decoupling of E11: 4.53, 4.58 and 4.42 V at tt, ss_cold and ff_hot (sign-off run). The start from 0 V on the 3.0 V link, with the loop at pre_skip until REF_OK, peaks at 3.76 and 3.60 V at the die over its first 30 us (ss_cold, ff_hot).
+     - Met at the die with the filtered trip of E8 and the damped decoupling of E11: 4.53, 4.58 and 4.42 V at tt, ss_cold and ff_hot (sign-off run). The start from 0 V on the 3.0 V link, with the loop at pre_skip until REF_OK, peaks at 3.76 and 3.60 V at the die (ss_cold, ff_hot, startup bench, 60 us).
    * - D6
      - Switch resistance and link too weak for 10 mA at 2.3 V, ff 125 C.
      - High
@@ -170,7 +170,7 @@ The first transistor-level circuit was read netlist by netlist, its reverse and 
      - OV trip 4.17 to 4.69 V over corners, and the loop-off peak reaches 4.83 V at ff_hot.
      - A temperature-compensated trip behind a 5 to 10 ns filter that ends the conduction in progress.
      - ov_peak at every corner; a 3.0 V start from 0 V.
-     - The trip is 4.14 to 4.22 V at the three corners and 4.16 to 4.22 V at the four crossings, behind a filter of about 6 ns, acting 15 to 26 ns after a 100 mV step (overvoltage block bench, ``make record-crossings``); OV clears both flip-flops, which ends a conduction (logic block bench, 0.73 ns from OV to act_n). With the damped decoupling of the die supply (E11) ov_peak at the die is 4.53, 4.58 and 4.42 V at tt, ss_cold and ff_hot (4.30, 4.35 and 4.21 V at the pin), met, against 5.05, 5.37 and 4.76 V without it; the first 30 us of the 3.0 V start from 0 V peak at 3.76 and 3.60 V at the die at ss_cold and ff_hot, met (sign-off run).
+     - The trip is 4.14 to 4.22 V at the three corners and 4.16 to 4.22 V at the four crossings, behind a filter of about 6 ns, acting 15 to 26 ns after a 100 mV step (overvoltage block bench, ``make record-crossings``); OV clears both flip-flops, which ends a conduction (logic block bench, 0.73 ns from OV to act_n). With the damped decoupling of the die supply (E11) ov_peak at the die is 4.53, 4.58 and 4.42 V at tt, ss_cold and ff_hot (4.30, 4.35 and 4.21 V at the pin), met, against 5.05, 5.37 and 4.76 V without it; the 3.0 V start from 0 V peaks at 3.76 and 3.60 V at the die at ss_cold and ff_hot, met (sign-off run over the first 30 us, and the same over 60 us on the startup bench).
    * - E9
      - The bias start-up path never releases, so the bias current follows VOUT.
      - A start-up path that turns fully off.
@@ -210,7 +210,7 @@ The first transistor-level circuit was read netlist by netlist, its reverse and 
      - An OV trip below 3.95 V would end conductions in the loop-off run through the die's ringing.
      - OV senses through a 5 to 10 ns filter, trip between 4.05 and 4.4 V.
      - Row vcr at every corner with the new OV; ov_peak and the 3.0 V start at the die.
-     - Met: vcr 1.651, 1.660 and 1.650 with the new trip; the first 30 us of the 3.0 V start from 0 V peak at 3.76 V (ss_cold) and 3.60 V (ff_hot) at the die, and ov_peak at the die is 4.42 to 4.58 V (E8) (sign-off run).
+     - Met: vcr 1.651, 1.660 and 1.650 with the new trip; the 3.0 V start from 0 V peaks at 3.76 V (ss_cold) and 3.60 V (ff_hot) at the die, and ov_peak at the die is 4.42 to 4.58 V (E8) (sign-off run; the start peaks again over 60 us on the startup bench).
    * - F4
      - No peak trip fits the conduction-limit window.
      - A charge bound of 2.4 to 3.0 nC at every corner.

@@ -40,24 +40,24 @@ Every figure below comes from the clean-clone run of `.ci/run` on this revision 
 | offset_loop_lock, worse of two starts | at most 50 cycles | 13 | 9 | 9 | met |
 | bias_startup, 10 us and 1 ms ramps | at most 10 us | 1.97 | 4.16 | 0.008 | met |
 | ov_peak (project row), loop off, 3.0 V, 1 mA, at the die | at most 4.8 V | 4.53 | 4.58 | 4.42 | met (at the pin 4.30, 4.35, 4.21 V) |
-| ov_start_peak (project row), first 30 us of a start from 0 V, 3.0 V, 1 mA, at the die | at most 4.8 V |  | 3.76 | 3.60 | met |
+| ov_start_peak (project row), start from 0 V, 3.0 V, 1 mA, at the die | at most 4.8 V |  | 3.76 | 3.60 | met (the sign-off run read the first 30 us; a 60 us run of this revision's netlist gives the same peaks) |
 | startup_full_load (project row), 2.3 V, 10 mA, from 0 V | at most 50 us |  | 33.44 |  | met |
 | dropout_recovery (project row), 5 us drop-out, 2.3 V, 10 mA | at most 50 us |  | 6.80 (lowest output 2.37 V, PGOOD stays high) |  | met |
 | bandgap_phase_margin (project row) | at least 45 deg | 68.6 | 61.7 | 65.5 | met |
 | regulation_threshold_rise and _fall (project rows), 50 samples | 3.22 to 3.38 V | 3.260 to 3.371 rising, 3.248 to 3.359 falling | 3.251 to 3.364, 3.241 to 3.354 | 3.250 to 3.355, 3.238 to 3.344 | met |
-| midpoint_balance (project row), 3.0 V, 10 mA, 0.3 V off balance | at most 5% | 2.16 | 2.17 (`make record-midpoint`, previous revision) |  | met |
+| midpoint_balance (project row), 3.0 V, 10 mA, 0.3 V off balance | at most 5% | 2.16 | 2.17 (`make record-midpoint`, an earlier revision with the 16 us hold) |  | met |
 | charge_bound_low and _high (project rows), 2.6 and 3.0 V | 2.4 to 3.0 nC | 2.591 to 2.774 | 2.516 to 2.859 | 2.655 to 2.736 | met |
 | update_gain_p (project row), 2.3 V | 0.3 to 0.5 | 0.467 | 0.870 | 0.327 | unmet at ss_cold |
 | update_gain_n (project row), 2.3 V | 0.3 to 0.5 | 0.430 | 0.916 | 0.290 | unmet at ss_cold and ff_hot |
 | lock_updates_p and _n (project rows), 2.3 V | at most 10 updates | 10, 8 | 7, 5 | 10, 9 | met |
-| ripple_die (stretch, project row), 3.0 V, 10 mA, full band | at most 60 mV | 708 at the die, 264 at the pin |  |  | unmet, printed |
+| ripple_die (stretch, project row), 3.0 V, 10 mA, full band | at most 60 mV | 707 at the die, 264 at the pin |  |  | unmet, printed |
 | model_ripple, logic and flow rows |  |  |  |  | not built |
 
 The planted fault (hold_cap_by_side, the P-side hold capacitor scaled by its side instead of its area) makes lock_updates_p fail, as its entry asks (faults check passed). Open items, with their measured values, recorded attempts and reasons, are listed in `signoff/pending`, which `.ci/run` prints. The ripple at 10 mA over the link range was recorded by `make sweep-ripple` on the previous revision in Ripple over the link amplitude (tt: 51.8 mV at 2.3 V, 60.8 to 64.2 mV from 2.4 to 3.0 V). Records of this revision are in doc/records/ and summarised in the datasheet and in Crossings: the bandgap over 300 mismatch samples at tt (`make record-bandgap-mismatch`: VREF sigma 0.455% of its mean, REF_OK high in every sample), the passive level and PGOOD levels at ss -40 C (`make record-passive-level`: 2.355 V at 10 mA, 3.150 V at 1 mA, PGOOD at 2.199 and 2.005 V, controller working from 1.7 V) and each block's shortest bench at four crossings (`make record-crossings`). `make record-full-load` gives 21.93 us at tt and 19.5 us at ff_hot for the start at 10 mA; its drop-out runs were stopped unfinished. The design review of the plan and of the first circuit, with their status, is in Design review, and the failures met while designing in Design notes; all three are in doc/.
 
 ### Simulation time
 
-The clean-clone run of `.ci/run` on this revision took 5872 s (98 minutes) on 8 cores, with 257 ngspice runs reporting 40878 s of elapsed time between them (681 minutes; the 40 runs of the reverse row 16018 s, the 18 regulation runs 6778 s, the six start-up runs 5299 s). The previous revision took 7449 s here, over the 120 minute limit, until the regulated benches began to start from the operating point of the held stack instead of a 16 us hold (design notes, sign-off time over its budget). The run is still far over the 30 minute aim and the 240 CPU minute budget, which is listed in `signoff/pending`.
+The clean-clone run of `.ci/run` on this revision took 5872 s (98 minutes) on 8 cores, with 257 ngspice runs reporting 40878 s of elapsed time between them (681 minutes; the 40 runs of the reverse row 16018 s, the 18 regulation runs 6778 s, the six start-up runs 5299 s). The previous revision took 7449 s here, over the 120 minute limit, until the regulated benches began to start from the operating point of the held stack instead of a 16 us hold (design notes, sign-off time over its budget). That run read the ov_start_peak row over the first 30 us of its start; the row now reads the whole 60 us start again, which adds two runs of about 30 us each (the peaks are the same). The run is still far over the 30 minute aim and the 240 CPU minute budget, which is listed in `signoff/pending`.
 
 ## Use
 
