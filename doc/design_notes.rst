@@ -202,4 +202,4 @@ With the start from the operating point the reverse row valued 2 runs instead of
 Die supply ringing
 ------------------
 
-After each switch edge the die supply rang near 1 GHz, 1735 mV peak-to-peak at the die and 578 mV at the capacitor pin on the 3.0 V link at 10 mA (ringing bench, tt), because the die's own small capacitance sat between the 1 nH VOUT and VSS pins with almost no loss. In the loop-off run on the 3.0 V link it took the die to 5.05 V at tt and 5.37 V at ss_cold while the capacitor pin stayed at 4.45 and 4.62 V (ovpeak bench, sign-off run of the previous revision), so the overvoltage trip could not keep the die under its 4.8 V limit. A damped decoupling across the die supply (decap cell) now places 200 pF of MIM in series with 3 ohm of poly, close to the characteristic impedance of the pins and that capacitance. It holds the die at 4.53, 4.58 and 4.42 V at tt, ss_cold and ff_hot (ovpeak bench), and the full-band swing at 707 mV at the die and 264 mV at the pin (ringing bench, tt). The die's peak in a start from 0 V on the 3.0 V link is 3.76 V at ss_cold and 3.60 V at ff_hot (startup bench, 60 us). The 112 MIM units take about 0.1 mm2, which can lie over the controller. In a run with the damping node saved the 3 ohm resistor carries 8.1 mA rms and 72 mA peak at 3.0 V and 10 mA (ringing bench, tt), which its width of 16 um has not yet been checked against.
+After each switch edge the die supply rang near 1 GHz, 1735 mV peak-to-peak at the die and 578 mV at the capacitor pin on the 3.0 V link at 10 mA (ringing bench, tt), because the die's own small capacitance sat between the 1 nH VOUT and VSS pins with almost no loss. In the loop-off run on the 3.0 V link it took the die to 5.05 V at tt and 5.37 V at ss_cold while the capacitor pin stayed at 4.45 and 4.62 V (ovpeak bench, sign-off run of the previous revision), so the overvoltage trip could not keep the die under its 4.8 V limit. A damped decoupling across the die supply (decap cell) now places 200 pF of MIM in series with 3 ohm of poly, close to the characteristic impedance of the pins and that capacitance. It holds the die at 4.53, 4.58 and 4.42 V at tt, ss_cold and ff_hot (ovpeak bench, sign-off run), and the full-band swing at 707 mV at the die and 264 mV at the pin (ringing bench, tt, sign-off run). The die's peak in a start from 0 V on the 3.0 V link is 3.76 V at ss_cold and 3.60 V at ff_hot (startup bench, 60 us). The 112 MIM units take about 0.1 mm2, which can lie over the controller. In a run with the damping node saved the 3 ohm resistor carries 8.1 mA rms and 72 mA peak at 3.0 V and 10 mA (ringing bench, tt), which its width of 16 um has not yet been checked against.

@@ -185,7 +185,7 @@ The first transistor-level circuit was read netlist by netlist, its reverse and 
      - The die supply rings near 1 GHz: 713 mV peak-to-peak at the capacitor pin after the switch edges (3.0 V, 5 mA, tt).
      - The full-band figure at the die is printed; damping on the die if it threatens the rating or the load.
      - A ringing bench that resolves the ringing (stretch row ripple_die, tt); ov_peak read at the die.
-     - Damped on the die by 200 pF of MIM in series with 3 ohm (decap cell, about 0.1 mm2 of MIM): 707 mV peak-to-peak at the die and 264 mV at the capacitor pin on the 3.0 V link at 10 mA (ringing bench, tt), against 1735 and 578 mV without it. ov_peak reads the die (E8) and is met, 4.42 to 4.58 V at the three corners (ovpeak bench). The stretch row ripple_die (60 mV full band) stays missed.
+     - Damped on the die by 200 pF of MIM in series with 3 ohm (decap cell, about 0.1 mm2 of MIM): 707 mV peak-to-peak at the die and 264 mV at the capacitor pin on the 3.0 V link at 10 mA (ringing bench, tt, sign-off run), against 1735 and 578 mV without it. ov_peak reads the die (E8) and is met, 4.42 to 4.58 V at the three corners (ovpeak bench, sign-off run). The stretch row ripple_die (60 mV full band) stays missed.
    * - E12
      - The clean-clone CI took 69 minutes on 8 cores, the reverse row 185 to 286 CPU minutes.
      - A faster netlist and solver settings that each bench's accuracy check accepts.
