@@ -94,9 +94,4 @@ xdrn gn dn pw pw sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=14.5 as=14.5 p
 * well held at vss while switching, released in a skip or after the charge bound
 xw1 en_n lim wt_pw vout pw gate_nor2
 xwtie pw wt_pw vss pw sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8  $ carries the turn-off charge of the gate from vss
-
-* wire estimates
-cwire_d1 d1 0 10f
-cwire_dn dn 0 50f
-cwire_up up_n 0 50f
 .ends

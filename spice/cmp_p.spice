@@ -91,9 +91,4 @@ xdrp gp up_n nw nw sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=58 as=58 pd
 * well held at vout while switching, released in a skip or after the charge bound
 xw1 en trip_n wt_nw nw vss gate_nand2
 xwtie nw wt_nw vout nw sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6  $ carries the 26 pC of each turn-off edge from vout
-
-* wire estimates
-cwire_d1 d1 0 10f
-cwire_dn dn 0 50f
-cwire_up up_n 0 50f
 .ends

@@ -39,12 +39,6 @@ xr1 ref mult vss sky130_fd_pr__res_high_po w=0.35 l=650  $ sets the 0.65 vgs ste
 xr2 mult vss vss sky130_fd_pr__res_high_po w=0.35 l=1000  $ 1 Mohm
 xfol vout ref bias bias sky130_fd_pr__nfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=75.4 as=75.4 pd=535.08 ps=535.08  $ sources the gate charge within 0.1 V, in its own isolated well
 xrdn bias vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ 200 kohm follower load
-xcb bias vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 20 pF keeps the gate dump and kicks under 0.1 V
+xcb bias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11  $ 20 pF keeps the gate dump and kicks under 0.1 V
 xcr ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, ref against the follower gate coupling
-
-* wire estimates
-cwire_gn gn vss 100f
-cwire_ac ac vss 300f
-cwire_bias bias vss 50f
-cwire_acb acb vss 20f
 .ends

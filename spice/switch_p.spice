@@ -37,12 +37,6 @@ xrs ref bot vss sky130_fd_pr__res_high_po w=0.35 l=100  $ 100 kohm, about 20 uA,
 xbot bot en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum switch for 20 uA
 xfol vss ref bias bias sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=75.4 as=75.4 pd=535.08 ps=535.08  $ sinks 30 uA of gate charge within 0.1 V
 xrup vout bias vss sky130_fd_pr__res_high_po w=0.35 l=650  $ 650 kohm, holds bias at vout while the follower is off
-xcb bias vout sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 20 pF keeps the 5 pC gate dump under 0.2 V
+xcb bias vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11  $ 20 pF keeps the 5 pC gate dump under 0.2 V
 xcr ref vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, ref against the follower gate coupling
-
-* wire estimates
-cwire_gp gp vss 200f
-cwire_ac ac vss 300f
-cwire_bias bias vss 50f
-cwire_acb acb vss 20f
 .ends

@@ -59,6 +59,35 @@ The planted fault (hold_cap_by_side, the P-side hold capacitor scaled by its sid
 
 The clean-clone run of `.ci/run` on this revision took 5872 s (98 minutes) on 8 cores, with 257 ngspice runs reporting 40878 s of elapsed time between them (681 minutes; the 40 runs of the reverse row 16018 s, the 18 regulation runs 6778 s, the six start-up runs 5299 s). The previous revision took 7449 s here, over the 120 minute limit, until the regulated benches began to start from the operating point of the held stack instead of a 16 us hold (design notes, sign-off time over its budget). That run read the ov_start_peak row over the first 30 us of its start; the row now reads the whole 60 us start again, which adds two runs of about 30 us each (the peaks are the same). The run is still far over the 30 minute aim and the 240 CPU minute budget, which is listed in `signoff/pending`.
 
+## Layout
+
+The two active diodes are drawn by one Magic script from the kit's device generators, each as a power switch cell and a comparator cell (`make layout`, one Magic run a cell). The switches' fingers share their source and drain strips, and the wide AC, VOUT or VSS and gate buses run on metal 4 and 5 along the switch's left side. Each comparator has its current-limit replica, gate driver and the same ports along its own left side, so the two face each other when the comparator is placed mirrored beside its switch. The input pair of each comparator is a common centroid with dummies at both ends (D A B B A D), with its source resistors interleaved and its load pair side by side. Every well has its own tap ring, the N-side switch, its well-selection devices and the N comparator's p-well devices sit in isolated p-wells on deep n-well tied to VOUT, and only VSS taps the substrate. All four cells pass DRC (Magic's full rules and the kit's KLayout deck) and LVS against their schematic netlists in `signoff run signoff/active_diode.toml`.
+
+| Cell | Size (um) | Area (um2) | Picture |
+|---|---|---|---|
+| switch_p | 237.1 x 176.1 | 41753 | doc/layout_switch_p.png |
+| cmp_p | 142.7 x 116.8 | 16665 | doc/layout_cmp_p.png |
+| switch_n | 257.5 x 135.8 | 34960 | doc/layout_switch_n.png |
+| cmp_n | 58.2 x 152.9 | 8901 | doc/layout_cmp_n.png |
+
+The wiring capacitance that extraction adds (capacitance only, Magic through `signoff extract`) is listed below as printed by `make wiring-caps`, each net's sum over every extracted capacitor that touches it, coupling to other nets included. Most of the AC figure of switch_p is coupling to VOUT between the 300 interleaved source and drain strips, and most of the bias figure is the extra plate capacitance that extraction gives each 30 um MIM unit of the 20 pF capacitor (about 79 fF a unit).
+
+| Net | switch_p | switch_n | cmp_p | cmp_n |
+|---|---|---|---|---|
+| AC | 1685 fF | 623 fF | 19.9 fF | 17.4 fF |
+| GP or GN | 902 fF | 356 fF | 203 fF | 204 fF |
+| bias | 1172 fF | 1169 fF | | |
+| acb | 63.7 fF | 59.4 fF | | |
+| d1 (input drain) | | | 25.8 fF | 28.0 fF |
+| cg (diode gate) | | | 28.0 fF | 21.7 fF |
+| s1, s2 (input sources) | | | 23.2, 16.1 fF | 23.4, 20.8 fF |
+| qi (charge integrator) | | | 38.3 fF | 39.0 fF |
+| qb (conduction latch) | | | 29.9 fF | 42.4 fF |
+| req (request) | | | 23.1 fF | 38.6 fF |
+| om (offset mirror) | | | 28.1 fF | 17.9 fF |
+
+Magic writes each finger as its own transistor, which makes a whole-circuit run about 2.4 times slower (an efficiency run at tt took 844 s against 347 s). The whole-circuit configuration therefore simulates the extracted netlists with the fingers of each device joined into one transistor of the same total width, finger count and junction areas (`layout/merge_fingers.py`, run by `make extract`), and the efficiency row of the active-diode configuration runs on Magic's netlists as extracted. At tt the two gave 85.51% and 85.76% efficiency for the same run.
+
 ## Use
 
 The project needs ngspice 45, Python 3 (`make test` installs pytest where it is missing), and `signoff`, the project's sign-off command, installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, and SIGNOFF FAIL that something failed that is not.
@@ -75,20 +104,24 @@ The project needs ngspice 45, Python 3 (`make test` installs pytest where it is 
 | `make record-passive-level` | Passive level at 1 and 10 mA, both PGOOD levels and the lowest working controller supply at ss_cold, written to `doc/records/passive_level.txt` |
 | `make record-crossings` | Each block's shortest bench at four crossings of the corners, written to `doc/records/crossings.txt` (`JOBS=N` sets the parallel runs, `CROSSING_BENCHES` and `CROSSING_RECORD` a subset and its file) |
 | `make record-full-load` | The start from 0 V and the 5 us drop-out at 2.3 V and 10 mA at tt and ff_hot, written to `doc/records/full_load.txt` |
+| `make layout` | Draws the four active-diode cells with Magic and writes `build/layout/CELL.gds` |
+| `make extract` | Extracts them (capacitance only) and joins the fingers of each device for the whole-circuit benches, in `build/extracted/` |
+| `make layout-plots` | Writes the layout pictures `doc/layout_CELL.png` from the GDS |
 | `make cases` | Regenerates the synthetic waveforms in `tests/cases/` |
 
-`.ci/run` checks its tools, runs `make test`, then `signoff run` on each configuration in `signoff/`, prints the open items, the CPU time of each bench and its own duration.
+`.ci/run` checks its tools, runs `make test` and `make extract`, then `signoff run` on each configuration in `signoff/`, prints the open items, the CPU time of each bench and its own duration.
 
 | Configuration | Holds |
 |---|---|
-| `signoff/skodoubler.toml` | The whole rectifier on its schematic netlists, every locked row of the specification, the project's own rows and the planted fault |
-| `signoff/active_diode.toml` | The active diodes to be drawn (switch_p with cmp_p, switch_n with cmp_n); until their layout exists only their efficiency row is run, on the schematic |
+| `signoff/skodoubler.toml` | The whole rectifier, with the active diodes on their extracted netlists (fingers joined) and the other blocks on their schematics, every locked row of the specification, the project's own rows and the planted circuit fault |
+| `signoff/active_diode.toml` | The drawn active diodes (switch_p, cmp_p, switch_n, cmp_n): DRC, LVS, extraction, the efficiency row on Magic's extracted netlists, and the planted layout fault |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | spice/ | One block a file, and the top skodoubler.spice |
+| layout/ | The Magic script that draws the active diodes, the finger-joining script and the picture script |
 | bench/ | ngspice decks, one a figure group, the shared link and condition netlists, and the measurement scripts |
 | bench/blocks/ | Block benches used while designing, with their own configuration |
 | rtl/ | skip_ctrl.sv, the reference of the control logic |
