@@ -27,10 +27,10 @@ extract: layout
 
 # wiring capacitance that extraction adds on the nets the README lists
 wiring-caps: extract
-	python3 bench/wiring_caps.py build/extracted/switch_p.spice ac gp bias acb
-	python3 bench/wiring_caps.py build/extracted/switch_n.spice ac gn bias acb
-	python3 bench/wiring_caps.py build/extracted/cmp_p.spice ac gp d1 cg s1 s2 qi qb req om
-	python3 bench/wiring_caps.py build/extracted/cmp_n.spice ac gn d1 cg s1 s2 qi qb req om
+	python3 layout/wiring_caps.py build/extracted/switch_p.spice ac gp bias acb
+	python3 layout/wiring_caps.py build/extracted/switch_n.spice ac gn bias acb
+	python3 layout/wiring_caps.py build/extracted/cmp_p.spice ac gp d1 cg s1 s2 qi qb req om
+	python3 layout/wiring_caps.py build/extracted/cmp_n.spice ac gn d1 cg s1 s2 qi qb req om
 
 # layout pictures for the documents, generated from the GDS
 layout-plots: layout

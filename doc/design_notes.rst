@@ -203,3 +203,23 @@ Die supply ringing
 ------------------
 
 After each switch edge the die supply rang near 1 GHz, 1735 mV peak-to-peak at the die and 578 mV at the capacitor pin on the 3.0 V link at 10 mA (ringing bench, tt), because the die's own small capacitance sat between the 1 nH VOUT and VSS pins with almost no loss. In the loop-off run on the 3.0 V link it took the die to 5.05 V at tt and 5.37 V at ss_cold while the capacitor pin stayed at 4.45 and 4.62 V (ovpeak bench, sign-off run of the previous revision), so the overvoltage trip could not keep the die under its 4.8 V limit. A damped decoupling across the die supply (decap cell) now places 200 pF of MIM in series with 3 ohm of poly, close to the characteristic impedance of the pins and that capacitance. It holds the die at 4.53, 4.58 and 4.42 V at tt, ss_cold and ff_hot (ovpeak bench, sign-off run), and the full-band swing at 707 mV at the die and 264 mV at the pin (ringing bench, tt, sign-off run). The die's peak in a start from 0 V on the 3.0 V link is 3.76 V at ss_cold and 3.60 V at ff_hot (startup bench, 60 us). The 112 MIM units take about 0.1 mm2, which can lie over the controller. In a run with the damping node saved the 3 ohm resistor carries 8.1 mA rms and 72 mA peak at 3.0 V and 10 mA (ringing bench, tt), which its width of 16 um has not yet been checked against.
+
+Generated devices shared between drawn cells
+--------------------------------------------
+
+The first script that drew all four active-diode cells in one Magic session gave a switch_n that failed LVS with one high-resistance poly resistor where the schematic has four. Magic's device generator names the cell it draws after the instance, and switch_n asked for resistors under the names switch_p had already drawn with other lengths, so it placed switch_p's. Each cell is now drawn in its own Magic run (`make layout`), and all four pass LVS.
+
+Large capacitors beyond the generator
+-------------------------------------
+
+The 20 pF bias capacitors of both switch cells were written as single 100 by 100 um MIM devices, which the kit's generator does not draw (30 um at most). They are now 11 units of 30 by 30 um each, 20.05 pF against 20.08 pF from the kit's area and perimeter figures. Extraction adds about 79 fF between the plates of every unit drawn by the generator (4.3%, seen on a single unit extracted alone), so the extracted capacitor is about 20.9 pF, which only adds margin to the gate-charge dump it absorbs.
+
+Extracted fingers and simulation time
+-------------------------------------
+
+Magic writes every gate finger as its own transistor, 353 in switch_p and 870 in the four cells, and an efficiency run of the whole circuit on those netlists took 844 s against 347 s for the same run with each device's fingers joined (pce bench, tt, 85.76% and 85.51%). The whole-circuit benches therefore run on the extracted netlists with parallel fingers joined into one transistor with the same total width, finger count, junction areas and perimeters (`make extract`), and the efficiency row of the active-diode configuration runs on Magic's netlists as extracted.
+
+Comparator delays after extraction
+----------------------------------
+
+With the drawn comparators extracted, rows met on the schematic were missed at tt: the charge of a conduction ended by the charge bound rose from 2.6 to 2.75 nC to 3.9 nC on the P side and 4.8 nC on the N side at 3.0 V (charge-bound bench), the loop-off conversion ratio fell from 1.651 to 1.552 (vcr bench), and the offset loops took 12 and 11 updates to lock against 10 and 8 (update-gain bench). Runs with only the switches extracted gave 2.62 to 2.75 nC and with only the comparators extracted 1.553, so the comparators' wiring is the cause. Extraction adds 20 to 90 fF to nodes that minimum-size stages drive, against the 10 to 50 fF estimates that a few nodes carried before. In cmp_p it adds 38 fF on qi and 30 fF on qc to the 0.32 pF integrator, and 26 fF on d1 (10 fF estimate), 49 fF on trip_n, 30 fF on qb, 38 fF on q, 48 fF on dnb, 51 fF on dn and 90 fF on up_n (50 fF estimates). A probe of the charge-bound run showed 4.5 ns from qi crossing half of VOUT to the gate off, against 2.5 ns on the schematic, with qi rising at 0.1 V/ns against 0.18 V/ns, so the bound both trips later and acts later. A probe of the vcr run showed 10.8 to 11.8 ns from AC crossing VOUT to the gate on, against 7.0 to 8.2 ns, most of it before the request rises (10 ns against 6 ns), so each conduction starts late and loses charge.

@@ -635,25 +635,25 @@ proc draw_cmp_p {} {
     set band b
     set x [fet_row pfet $x0 $ytop_b [list \
         [list xdn2p 10 0.5 4 dnb {vout dn vout dn vout}] \
-        [list xdn1p 8 0.5 1 q {dnb vout}] \
+        [list xdn1p 8 0.5 2 q {vout dnb vout}] \
         [list xg1p 1 0.5 1 gp {gon vout}] \
         [list xg2p 0.5 0.5 1 gon {offen_n vout}] \
         [list xg3p 2 0.5 1 offen_n {offen vout}] \
         [list xrz1 4 0.5 1 offen_n {vout rz}] \
         [list xrz2 4 0.5 1 req {rz qb}] \
         [list xre 2 0.5 1 en {qb vout}] \
-        [list xrt 2 0.5 1 trip_n {qb vout}] \
-        [list xqp 2 0.5 1 qb {q vout}] \
+        [list xqp 6 0.5 1 qb {q vout}] \
         [list xqk 0.42 2 1 q {qb vout}] \
         [list xdz 1 0.5 1 zc {done_n vout}] \
         [list xdip 2 0.5 1 done_n {done vout}] \
         [list xdk 0.42 2 1 done {done_n vout}] \
         [list xen2p 2 0.5 1 en_nw {en vout}] \
         [list xr2p 2 0.5 1 req_n {req vout}] \
-        [list xthp 2 0.5 1 qi {trip_n vout}] \
+        [list xrt 4 0.5 1 trip_n {qb vout}] \
+        [list xthp 4 0.5 1 qi {trip_n vout}] \
         [list xtk 0.42 1 1 trip_n {qi vout}] \
         [list xlimp 2 0.5 1 trip_n {lim vout}] \
-        [list xci 5.5 2.5 8 qc [strips 8 vout]]]]
+        [list xci 3.75 2.5 8 qc [strips 8 vout]]]]
     set ring_b_top [expr {$ytop_b + 2.3}]
     set ring_b_right [expr {$x + 0.6}]
     rect nwell 0.0 [expr {$ring_b_bottom - 0.5}] [expr {$ring_b_right + 0.5}] [expr {$ring_b_top + 0.5}]
@@ -664,23 +664,23 @@ proc draw_cmp_p {} {
     # logic nmos beside the vout well
     set x_n [expr {$ring_b_right + 4.5}]
     set x [fet_row nfet $x_n $ytop_b [list \
+        [list xthn 2 0.5 1 qi {trip_n vss}] \
+        [list xclr 1 0.5 1 done_n {qi vss}] \
+        [list xlimn 1 0.5 1 trip_n {lim vss}] \
+        [list xw1nb 2 0.5 1 trip_n {vss m_w}] \
+        [list xw1na 2 0.5 1 en {m_w wt_nw}] \
+        [list xqn 3 0.5 1 qb {q vss}] \
+        [list xqkn 0.42 2 1 q {qb vss}] \
+        [list xdq 1 0.5 1 q {done_n vss}] \
         [list xr2n 1 0.5 1 req_n {req vss}] \
         [list xsa 2 0.5 1 req {qb sa}] \
         [list xsb 2 0.5 1 en {sa sb}] \
         [list xsc 2 0.5 1 done_n {sb vss}] \
-        [list xqn 1 0.5 1 qb {q vss}] \
-        [list xqkn 0.42 2 1 q {qb vss}] \
-        [list xdq 1 0.5 1 q {done_n vss}] \
         [list xdin 1 0.5 1 done_n {done vss}] \
         [list xdkn 0.42 2 1 done {done_n vss}] \
-        [list xclr 1 0.5 1 done_n {qi vss}] \
-        [list xthn 1 0.5 1 qi {trip_n vss}] \
-        [list xlimn 1 0.5 1 trip_n {lim vss}] \
         [list xen2n 1 0.5 1 en_nw {en vss}] \
         [list xen1na 2 0.5 1 act {en_nw m_en}] \
-        [list xen1nb 2 0.5 1 pgood {m_en vss}] \
-        [list xw1na 2 0.5 1 en {wt_nw m_w}] \
-        [list xw1nb 2 0.5 1 trip_n {m_w vss}]]]
+        [list xen1nb 2 0.5 1 pgood {m_en vss}]]]
     set ring_n_right [expr {$x + 0.6}]
     ring p [expr {$x_n - 1.5}] [expr {$ytop_b - 4.5}] $ring_n_right $ring_b_top 0.6 $tap
     pad vss [expr {$x_n - 1.2}] [expr {$ring_b_top - 0.3}]
@@ -689,8 +689,8 @@ proc draw_cmp_p {} {
 
     set chan_b [expr {$ring_b_top + 1.0}]
     set chan_b_top [band_channel $chan_b {
-        {vout:2.0 vss:1.0} {dn offen done m_en} {dnb rz zc} {gp offen_n req_n m_w} {gon qb}
-        {req sb} {q} {qi} {en} {trip_n} {done_n} {wt_nw} {pgood} {en_nw} {act} {lim} {qc} {sa}}]
+        {vout:2.0 vss:1.0} {dn offen done m_en} {dnb rz zc} {gp offen_n req_n} {gon qb}
+        {req sb} {q} {qi} {en} {trip_n} {done_n} {wt_nw} {pgood} {en_nw} {act} {lim} {qc} {sa} {m_w}}]
 
     # driver and analog nmos, substrate tied to vss
     set band c
@@ -701,7 +701,7 @@ proc draw_cmp_p {} {
         [list xup4 20 0.5 2 pgood {vss upm vss}] \
         [list xup3 20 0.5 2 dnb {upm up_n upm}] \
         [list xdn2n 10 0.5 2 dnb {vss dn vss}] \
-        [list xdn1n 4 0.5 1 q {dnb vss}] \
+        [list xdn1n 8 0.5 1 q {dnb vss}] \
         [list xg1n 2 0.5 1 gp {gon vss}] \
         [list xg2n 0.5 0.5 1 gon {offen_n vss}] \
         [list xg3n 1 0.5 1 offen_n {offen vss}] \
@@ -747,7 +747,7 @@ proc draw_cmp_p {} {
     set l_rd 10.0
     segment_chain xrd $l_rd 8 $x [expr {$ytop_c - $l_rd / 2.0 - 2.1}] vout ovs
     set x [expr {$x + 1.5 * 8 + 0.5}]
-    set l_rq 4.35
+    set l_rq 8.0
     segment_chain xrq $l_rq 2 $x [expr {$ytop_c - $l_rq / 2.0 - 2.1}] qi qc
     set x [expr {$x + 1.5}]
 
@@ -1043,8 +1043,8 @@ proc draw_cmp_n {} {
     # spine columns, left to right, quiet nodes apart from the switching ones
     set spines [dict create]
     set x 3.0
-    foreach net {s1 vss d1 cg vout s2 pb ibias qi hr hm hg rd s0 pgood act pw gn up_n dn trip_n req pgood_n \
-            qb lim q offen_n gon_n en offen wt_pw en_n done en_pw done_n om ovs zc vea} {
+    foreach net {s1 vss d1 cg vout s2 pb ibias qi hm rd hr hg pgood s0 act pw gn up_n dn trip_n req pgood_n \
+            lim qb offen_n q en gon_n offen wt_pw en_n done en_pw done_n om ovs zc vea} {
         set width [expr {[lsearch -exact $wide $net] >= 0 ? 2.0 : 0.34}]
         set gap [expr {[lsearch -exact {s1 d1 cg s2} $net] >= 0 ? 1.5 : 0.3}]
         if {$gap > 0.3} {set x [expr {$x + $gap - 0.3}]}
@@ -1060,29 +1060,30 @@ proc draw_cmp_n {} {
     set row_top 0
     set y 2.0
     set x $left
-    set x [fet_bottom xup_n nfet 5 0.5 4 q {up_n vss up_n vss up_n} $x $y 0.4]
-    set x [fet_bottom xq_n nfet 4 0.5 1 qb {q vss} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xpg_n nfet 1 0.5 1 pgood {pgood_n vss} [expr {$x + 1.0}] $y]
+    # the gap keeps these gates under their spines, with the latch inverter moved right
+    set x [fet_bottom xpg_n nfet 1 0.5 1 pgood {pgood_n vss} [expr {$x + 7.3}] $y]
     set x [fet_bottom xen1_na nfet 2 0.5 1 act {en_n en1_mid} [expr {$x + 1.0}] $y]
     set x [fet_bottom xen1_nb nfet 2 0.5 1 pgood {en1_mid vss} [expr {$x + 1.0}] $y]
     set x [fet_bottom xen2_n nfet 1 0.5 1 en_n {vss en} [expr {$x + 1.0}] $y]
     set x [fet_bottom xg1_n nfet 1 0.5 1 gn {vss gon_n} [expr {$x + 1.0}] $y]
     set x [fet_bottom xg2_n nfet 0.5 0.5 1 gon_n {offen vss} [expr {$x + 1.0}] $y]
     set x [fet_bottom xg3_n nfet 1 0.5 1 offen {vss offen_n} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xth_n nfet 1 0.5 1 qi {lim vss} [expr {$x + 1.0}] $y]
+    set x [fet_bottom xth_n nfet 2 0.5 1 qi {lim vss} [expr {$x + 1.0}] $y]
     set x [fet_bottom xtk nfet 0.42 2 1 lim {vss qi} [expr {$x + 1.5}] $y]
-    set x [fet_bottom xtn_n nfet 1 0.5 1 lim {trip_n vss} [expr {$x + 1.5}] $y]
+    set x [fet_bottom xtn_n nfet 3 0.5 1 lim {trip_n vss} [expr {$x + 1.5}] $y]
     set x [fet_bottom xsa nfet 2 0.5 1 req {qb sa} [expr {$x + 1.0}] $y]
     set x [fet_bottom xsb nfet 2 0.5 1 en {sa sb} [expr {$x + 1.0}] $y]
     set x [fet_bottom xsc nfet 2 0.5 1 done_n {sb vss} [expr {$x + 1.0}] $y]
+    set x [fet_bottom xq_n nfet 4 0.5 2 qb {q vss q} [expr {$x + 1.0}] $y]
     set x [fet_bottom xqkn nfet 0.42 2 1 q {vss qb} [expr {$x + 1.5}] $y]
+    set x [fet_bottom xup_n nfet 5 0.5 4 q {up_n vss up_n vss up_n} [expr {$x + 1.5}] $y 0.4]
     set x [fet_bottom xdz nfet 1 0.5 1 zc {done vss} [expr {$x + 1.5}] $y]
     set x [fet_bottom xdi_n nfet 1 0.5 1 done {vss done_n} [expr {$x + 1.0}] $y]
     set x [fet_bottom xdkn nfet 0.42 2 1 done_n {done vss} [expr {$x + 1.5}] $y]
     lappend ends $x
     set y [channel $row_top {
-        up_n:1.2 vss:1.2 {q done} {qb zc} {pgood lim} {pgood_n sb} {act trip_n done_n} en_n
-        {en1_mid en} {gn req} gon_n {qi sa} offen offen_n
+        up_n:1.2 vss:1.2 {q pgood} {qb act} {lim zc} {pgood_n sb} {trip_n done_n} en_n
+        {en1_mid en} {gn req done} gon_n {qi sa} offen offen_n
     }]
 
     # source resistors, interleaved, and the request inverter
@@ -1095,9 +1096,9 @@ proc draw_cmp_n {} {
     set x [fet_bottom xr1_n nfet 4 0.5 1 d1 {req vss} [expr {$x + 2.0}] $y]
 
     # bias and integrator
-    set x [segment xrq 9.2 qc qi [expr {$x + 1.5}] $y]
+    set x [segment xrq 10 qc qi [expr {$x + 1.5}] $y]
     set x [fet_bottom xpb nfet 2 2 5 ibias {vss pb vss pb vss pb} [expr {$x + 2.0}] $y]
-    set x [fet_bottom xci nfet 10.3 2.5 4 qc {vss vss vss vss vss} [expr {$x + 1.0}] $y]
+    set x [fet_bottom xci nfet 8.25 2.5 4 qc {vss vss vss vss vss} [expr {$x + 1.0}] $y]
 
     # offset degeneration, eight segments in series
     set x [expr {$x + 0.35}]
@@ -1122,30 +1123,30 @@ proc draw_cmp_n {} {
     set y [expr {$pmos_ring_bottom + 2.0}]
     set x $left
 
-    # latch, integrator reset, keepers and hold loop mirror
-    set x [fet_bottom xclr pfet 1 0.5 1 done {vout qi} $x $y]
-    set x [fet_bottom xth_p pfet 2 0.5 1 qi {lim vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xtn_p pfet 2 0.5 1 lim {vout trip_n} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xre pfet 2 0.5 1 en {qb vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xrt pfet 2 0.5 1 trip_n {vout qb} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xrz2 pfet 4 0.5 1 req {qb rz} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xrz1 pfet 4 0.5 1 offen_n {rz vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xqk pfet 0.42 2 1 q {vout qb} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xdq pfet 2 0.5 1 up_n {done vout} [expr {$x + 1.0}] $y]
+    # done flag, well release and hold loop mirror, then the latch under its spines
+    set x [fet_bottom xdq pfet 2 0.5 1 up_n {done vout} $x $y]
     set x [fet_bottom xdi_p pfet 2 0.5 1 done {vout done_n} [expr {$x + 1.0}] $y]
     set x [fet_bottom xdk pfet 0.42 2 1 done_n {done vout} [expr {$x + 1.0}] $y]
     set x [fet_bottom xpg_p pfet 2 0.5 1 pgood {pgood_n vout} [expr {$x + 1.0}] $y]
     set x [fet_bottom xw1_pa pfet 4 0.5 1 en_n {vout w1_mid} [expr {$x + 1.0}] $y]
     set x [fet_bottom xw1_pb pfet 4 0.5 1 lim {w1_mid wt_pw} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xq_p pfet 4 0.5 2 qb {q vout q} [expr {$x + 1.0}] $y]
     set x [fet_bottom xhb pfet 2 5 1 pb {vout hr} [expr {$x + 1.0}] $y]
     set x [fet_bottom xhm pfet 2 1 1 hm {hm vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xhn pfet 2 1 1 hm {vout hg} [expr {$x + 1.0}] $y]
+    set x [fet_bottom xhn pfet 4 1 1 hm {vout hg} [expr {$x + 1.0}] $y]
+    set x [fet_bottom xclr pfet 1 0.5 1 done {vout qi} [expr {$x + 1.0}] $y]
+    set x [fet_bottom xth_p pfet 4 0.5 1 qi {lim vout} [expr {$x + 1.0}] $y]
+    set x [fet_bottom xtn_p pfet 3 0.5 2 lim {vout trip_n vout} [expr {$x + 1.0}] $y]
+    set x [fet_bottom xre pfet 2 0.5 1 en {qb vout} [expr {$x + 1.0}] $y]
+    set x [fet_bottom xrt pfet 3 0.5 2 trip_n {qb vout qb} [expr {$x + 1.0}] $y]
+    set x [fet_bottom xrz2 pfet 4 0.5 1 req {qb rz} [expr {$x + 1.0}] $y]
+    set x [fet_bottom xrz1 pfet 4 0.5 1 offen_n {rz vout} [expr {$x + 1.0}] $y]
+    set x [fet_bottom xqk pfet 0.42 2 1 q {vout qb} [expr {$x + 1.0}] $y]
+    set x [fet_bottom xq_p pfet 4 0.5 4 qb {q vout q vout q} [expr {$x + 1.0}] $y]
     lappend ends $x
     set ntap_line [expr {$row_top + 0.6}]
     set y [channel [expr {$row_top + 1.1}] {
-        done vout {qi hm} lim trip_n en qb req {rz q} offen_n pb hr {up_n w1_mid} hg {pgood en_n}
-        done_n pgood_n wt_pw
+        done vout {w1_mid qi} lim {pb trip_n} {hm en} {up_n qb} {pgood req} q {hr rz} {hg offen_n}
+        en_n done_n pgood_n wt_pw
     }]
 
     # loads, matched side by side, then front-end gates and the offset mirror
@@ -1194,7 +1195,7 @@ proc draw_cmp_n {} {
     # holding loop
     set x [fet_bottom xhd nfet 4 1 1 hr {hr vss} [expr {$x + 1.0}] $y]
     set x [fet_bottom xha nfet 4 1 1 hr {rd hm} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xhp nfet 4 1 1 hr {vss hg} [expr {$x + 1.0}] $y]
+    set x [fet_bottom xhp nfet 8 1 1 hr {vss hg} [expr {$x + 1.0}] $y]
     set x [fet_bottom xhs nfet 1 0.5 1 done_n {hg hr} [expr {$x + 1.0}] $y]
     set x [fet_bottom xhr nfet 1 0.5 1 done_n {vss rd} [expr {$x + 1.0}] $y]
     set x [fet_bottom xhc nfet 2 0.5 1 hg {qi rd} [expr {$x + 1.0}] $y]
@@ -1216,8 +1217,8 @@ proc draw_cmp_n {} {
     set ovs_ring_right [expr {$x + 1.5}]
     set ptap_line [expr {$row_top + 0.6}]
     set y [channel [expr {$row_top + 1.1}] {
-        dn:1.2 {s1 hr en_n om} {pw ovs} {vss en_pw vea} {cg rd wt_pw} {d1 qi lim} {s2 hm s0 pgood_n}
-        {hg q} done_n
+        dn:1.2 {s1 hr en_n om} done_n {pw ovs} {hg q} {vss en_pw vea} {d1 qi lim} {s2 hm s0 pgood_n}
+        {cg rd wt_pw}
     }]
 
     # current-limit replica, three fingers in series, then the driver pull-down

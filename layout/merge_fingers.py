@@ -6,19 +6,11 @@ evaluations a step. Fingers on the same four nets with the same model, length an
 device with nf fingers: widths, finger counts and junction areas and perimeters add. A finger drawn
 with drain and source exchanged is turned round first, its areas and perimeters with it.
 """
-import re
 import sys
 
+from wiring_caps import value as number
+
 ADDED = ("w", "nf", "ad", "as", "pd", "ps")
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[afpnumkg])?$")
-
-
-def number(text):
-    found = NUMBER.match(text.lower())
-    if not found:
-        raise ValueError(f"not a number: {text}")
-    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
 
 
 def logical(text):

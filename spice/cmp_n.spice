@@ -47,30 +47,30 @@ xhd hr hr vss pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xha hm hr rd pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xhd
 xhb hr pb vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA, long rather than narrow so it holds over corners
 xhm hm hm vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=1, small gate load on hm for a fast loop; l=2 draws substrate current at 125 C
-xhn hg hm vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xhm, a 1:1 copy
-xhp hg hr vss pw sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xhd, a 1:1 copy
+xhn hg hm vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice xhm, so hg recovers from the turn-on kick against its wiring
+xhp hg hr vss pw sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice xhd, balances xhn
 xhs hg done_n hr pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, parks hg at the diode level between conductions
 xhr rd done_n vss pw sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks rd at vss, so the loop starts live
 xhc qi hg rd pw sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small, so the parked loop draws only a few uA
 
 * charge integrator, cleared until the conduction starts and held to the end of the half-cycle
 * xrq adds the replica current times the decision delay, so the charge that flows while the latch and driver react is counted ahead
-xrq qc qi vss sky130_fd_pr__res_high_po w=0.35 l=9.2  $ 9.2 kohm, with xci the 2.65 ns from the threshold to the end of the turn-off ramp
-xci vss qc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=41.2 l=2.5 nf=8 ad=6 as=6 pd=48 ps=48  $ 0.3 pF of gate in inversion, which holds over corners where a mim cap moves 12%
+xrq qc qi vss sky130_fd_pr__res_high_po w=0.35 l=10  $ 10 kohm, with xci the decision delay of the drawn latch and driver
+xci vss qc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=33 l=2.5 nf=8 ad=6 as=6 pd=48 ps=48  $ gate in inversion, which holds over corners where a mim cap moves 12%, narrowed for the 55 fF of wiring on qi and qc and the later start of the hold loop
 xclr qi done vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
-xth qi lim vout vss gate_inv
+xth qi lim vout vss gate_inv wn=2 wp=4  $ twice the default, for the 45 fF of wiring on lim
 xtk qi lim vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, snaps the decision and holds lim to the end of the half-cycle
-xtn lim trip_n vout vss gate_inv
+xtn lim trip_n vout vss gate_inv wn=3 wp=6  $ drives the wider xrt and 16 fF of wiring
 
 * conduction latch
 xsa qb req sa vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ set stack
 xsb sa en sb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xsa
 xsc sb done_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xsa
 xre qb en vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reset while disabled
-xrt qb trip_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reset at the charge bound
+xrt qb trip_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ reset at the charge bound, wide for the 35 fF of wiring on qb
 xrz1 rz offen_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ reset at zero current, after the blanking
 xrz2 qb req rz vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xrz1
-xq qb q vout vss gate_inv wn=4 wp=8
+xq qb q vout vss gate_inv wn=8 wp=16  $ q carries the driver's 160 um of gate and 70 fF of wiring
 xqk qb q vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper
 xqkn qb q vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper
 

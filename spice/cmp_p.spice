@@ -52,10 +52,10 @@ xhc qi hg rd nw sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 
 * charge integrator, cleared until the conduction starts and held to the end of the half-cycle
 * xrq adds the replica current times the decision delay, so the charge that flows while the latch and driver react is counted ahead
-xrq qi qc vss sky130_fd_pr__res_high_po w=0.35 l=8.7  $ 8.7 kohm, with xci the 2.65 ns from the threshold to the end of the turn-off ramp
-xci vout qc vout vout sky130_fd_pr__pfet_g5v0d10v5 w=44 l=2.5 nf=8 ad=6.4 as=6.4 pd=52 ps=52  $ 0.32 pF of gate in inversion, which holds over corners where a mim cap moves 12%
+xrq qi qc vss sky130_fd_pr__res_high_po w=0.35 l=16  $ 16 kohm, with xci and the wiring on qi and qc it counts ahead the decision delay of the drawn latch and driver
+xci vout qc vout vout sky130_fd_pr__pfet_g5v0d10v5 w=30 l=2.5 nf=8 ad=4.36 as=4.36 pd=35.5 ps=35.5  $ 0.22 pF of gate in inversion, about 0.3 pF with the wiring on qi and qc, and it holds over corners where a mim cap moves 12%
 xclr qi done_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
-xth qi trip_n vout vss gate_inv
+xth qi trip_n vout vss gate_inv wn=2 wp=4  $ twice the default, trip_n carries about 40 fF of wiring
 xtk qi trip_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, snaps the decision and holds lim to the end of the half-cycle
 xlim trip_n lim vout vss gate_inv
 
@@ -64,10 +64,10 @@ xsa qb req sa vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 xsb sa en sb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xsa
 xsc sb done_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xsa
 xre qb en vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reset while disabled
-xrt qb trip_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reset at the charge bound
+xrt qb trip_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ reset at the charge bound, wide against the wiring on qb
 xrz1 rz offen_n vout vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ reset at zero current, after the blanking
 xrz2 qb req rz vout sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xrz1
-xq qb q vout vss gate_inv
+xq qb q vout vss gate_inv wn=3 wp=6  $ q carries the driver input and about 40 fF of wiring
 xqk qb q vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper
 xqkn qb q vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper
 
@@ -79,7 +79,7 @@ xdk done_n done vout vout sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.1
 xdkn done_n done vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper
 
 * gate driver, pull-up level nw, released while pgood is low
-xdn1 q dnb vout vss gate_inv wn=4 wp=8
+xdn1 q dnb vout vss gate_inv wn=8 wp=16  $ dnb drives xdn2, xup1, xup3 and about 50 fF of wiring
 xdn2 dnb dn vout vss gate_inv wn=20 wp=40
 xup1 up_n dnb nw nw sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=8.7 as=8.7 pd=61.74 ps=61.74  $ nand of dnb and pgood, as strong as a 20/40 inverter
 xup2 up_n pgood nw nw sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=8.7 as=8.7 pd=61.74 ps=61.74  $ as xup1

@@ -6,8 +6,8 @@ import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases")
-SCRIPT = os.path.join(HERE, "..", "bench", "wiring_caps.py")
-sys.path.insert(0, os.path.join(HERE, "..", "bench"))
+SCRIPT = os.path.join(HERE, "..", "layout", "wiring_caps.py")
+sys.path.insert(0, os.path.join(HERE, "..", "layout"))
 
 import wiring_caps  # noqa: E402
 

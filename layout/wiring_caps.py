@@ -9,7 +9,7 @@ NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(?:(meg|[afpnumkg
 def value(text):
     found = NUMBER.match(text.lower())
     if not found:
-        raise ValueError(f"not a capacitance: {text}")
+        raise ValueError(f"not a number: {text}")
     return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
 
 

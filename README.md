@@ -109,7 +109,7 @@ The project needs ngspice 45, Python 3 (`make test` installs pytest where it is 
 | `make layout-plots` | Writes the layout pictures `doc/layout_CELL.png` from the GDS |
 | `make cases` | Regenerates the synthetic waveforms in `tests/cases/` |
 
-`.ci/run` checks its tools, runs `make test` and `make extract`, then `signoff run` on each configuration in `signoff/`, prints the open items, the CPU time of each bench and its own duration.
+`.ci/run` checks its tools, runs `make test` and `make extract`, then `signoff run` on every configuration in `signoff/` at once (their runs share the cores), prints each verdict, the open items, the CPU time of each bench and its own duration.
 
 | Configuration | Holds |
 |---|---|
@@ -121,7 +121,7 @@ The project needs ngspice 45, Python 3 (`make test` installs pytest where it is 
 | Path | Contents |
 |---|---|
 | spice/ | One block a file, and the top skodoubler.spice |
-| layout/ | The Magic script that draws the active diodes, the finger-joining script and the picture script |
+| layout/ | The Magic script that draws the active diodes, and the scripts that join extracted fingers, sum wiring capacitance and draw the pictures |
 | bench/ | ngspice decks, one a figure group, the shared link and condition netlists, and the measurement scripts |
 | bench/blocks/ | Block benches used while designing, with their own configuration |
 | rtl/ | skip_ctrl.sv, the reference of the control logic |
