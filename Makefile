@@ -21,7 +21,7 @@ layout:
 	done
 
 extract: layout
-	signoff extract signoff/active_diode.toml $(DRAWN)
+	signoff extract -D joined= signoff/active_diode.toml $(DRAWN)
 	mkdir -p build/extracted/joined
 	for cell in $(DRAWN); do python3 layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/joined/$$cell.spice || exit 1; done
 

@@ -12,7 +12,7 @@ A comparator ends its conduction early by an offset that cancels its own delay. 
 
 The skip comparator compares a divided VOUT with the bandgap reference, with 10 mV of hysteresis at VOUT, so the skip loop is hysteretic. The balance comparator compares VMID with VOUT/2 and flags an imbalance beyond 60 mV either way. The control logic samples both at each zero crossing of AC against VMID and enables or skips the coming half-cycle, so a mode change happens only while AC is between the rails. When VMID is low, only the N side, which charges the lower capacitor, is enabled, and when it is high only the P side. During a skip the comparator input and the sampled node are tied to their rail and the error amplifier is disconnected from VEA, which floats undisturbed (offset locking). The first conduction after the skip therefore uses the offset that was locked before it.
 
-Each comparator also bounds the charge of a conduction. A series replica of the switch, about 1/4800 of its width, carries a copy of the switch current with its drain held at the rail by a small common-gate loop, and the copy charges a MOS gate capacitor. When the integrated charge reaches the bound, the conduction is ended at once with the driver's 2 ns edge, the switch stays off for the rest of the half-cycle, and the sample-and-hold skips its update. A conduction ended this way carries 2.5 to 2.9 nC at every corner on links from 2.6 to 3.0 V (charge-bound bench, clean-clone sign-off run, schematic), which keeps the output step of one conduction near 30 mV on 94 nF.
+Each comparator also bounds the charge of a conduction. A series replica of the switch, about 1/4800 of its width, carries a copy of the switch current with its drain held at the rail by a small common-gate loop, and the copy charges a MOS gate capacitor. When the integrated charge reaches the bound, the conduction is ended at once with the driver's 2 ns edge, the switch stays off for the rest of the half-cycle, and the sample-and-hold skips its update. A conduction ended this way carries 2.5 to 2.9 nC at every corner on links from 2.6 to 3.0 V on the schematic (charge-bound bench, clean-clone sign-off run of the previous revision), which keeps the output step of one conduction near 30 mV on 94 nF. With the drawn comparators, re-centred for their wiring, it carries 2.52 to 2.86 nC on the P side and 2.56 to 2.78 nC on the N side at tt and ff_hot, but 3.03 to 3.16 nC on the N side at ss_cold (runs made while re-centring).
 
 While PGOOD is low the comparators release the gates and the passive network in each switch block biases them: a logic signal made from AC ties each gate to its rail on the reverse side and to a bias node, held about 0.6 of a replica threshold from the rail by a follower and a 20 pF capacitor, on the conducting side. PGOOD low also resets each VEA to the middle of its range.
 
@@ -123,7 +123,7 @@ The reverse-charge figure is, on each switch, the larger of the reverse share of
 Results
 -------
 
-All figures are from the clean-clone sign-off run of this revision, on the schematic netlists with junction areas and estimated wire loads; none comes from an extracted layout or from a model. The README holds the full table with its status; the main figures are repeated here.
+The output level, ripple, VCR, PCE, start-up at 1 mA, loop-off peak and quiescent current are from the clean-clone sign-off run of the previous commit, with the active diodes (switch_p, cmp_p, switch_n, cmp_n) on their extracted netlists (Magic, capacitance only, fingers joined) and the other blocks on their schematic netlists with junction areas and estimated wire loads. The other rows are the previous revision's schematic figures, not yet read from an extracted run. None comes from a model. The README holds the full table with its status and each figure's source; the main figures are repeated here.
 
 .. list-table::
    :header-rows: 1
@@ -136,39 +136,39 @@ All figures are from the clean-clone sign-off run of this revision, on the schem
      - Limit
    * - Output level
      - 1 to 10 mA, 2.3 and 3.0 V link
-     - 3.282 to 3.310 V
-     - 3.268 to 3.301 V
+     - 3.280 to 3.308 V
+     - 3.271 to 3.299 V
      - 3.271 to 3.291 V
      - 3.2 to 3.4 V
    * - Ripple, 20 MHz probe
      - 1 to 10 mA, 2.3 and 3.0 V link
-     - 40 to 80 mV
-     - 27 to 80 mV
-     - 31 to 77 mV
+     - 35 to 83 mV
+     - 25 to 64 mV
+     - 26 to 72 mV
      - 60 mV
    * - Ripple, 20 MHz probe
      - 10 mA, 2.5 and 2.7 V link
-     - 71 and 79 mV
-     - 67 and 59 mV
-     - 62 and 73 mV
+     - 69 and 80 mV
+     - 72 and 89 mV
+     - 65 and 73 mV
      - 60 mV
    * - VCR at the pins, loop off
      - 2.3 V, 10 mA
-     - 1.651
-     - 1.660
-     - 1.650
+     - 1.565
+     - 1.572
+     - 1.557
      - 1.6
    * - PCE
      - 2.3 V, 5 mA
-     - 87.7%
-     - 86.3%
-     - 85.6%
+     - 86.9%
+     - 85.7%
+     - 83.8%
      - 75%
    * - Start-up from 0 V to within 2%
      - 2.3 V, 1 mA
-     - 13.1 us
-     - 24.9 us
-     - 11.3 us
+     - 14.2 us
+     - 24.3 us
+     - 12.3 us
      - 50 us
    * - Peak output at the die, start from 0 V
      - 3.0 V, 1 mA
@@ -178,9 +178,9 @@ All figures are from the clean-clone sign-off run of this revision, on the schem
      - 4.8 V
    * - Peak output at the die, loop off
      - 3.0 V, 1 mA
-     - 4.53 V
-     - 4.58 V
-     - 4.42 V
+     - 4.51 V
+     - 4.62 V
+     - 4.41 V
      - 4.8 V
    * - Start-up from 0 V to within 2%
      - 2.3 V, 10 mA (330 ohm)
@@ -208,7 +208,7 @@ All figures are from the clean-clone sign-off run of this revision, on the schem
      - 45 deg
    * - Quiescent current
      - 3.3 V, 0.5 V link
-     - 219 uA
+     - 222 uA
      -
      -
      - 300 uA
@@ -273,5 +273,5 @@ The items below are open and listed in ``signoff/pending``.
 - The die supply still rings after each switch edge, 707 mV peak-to-peak at the die and 264 mV at the capacitor pin on the 3.0 V link at 10 mA (ringing bench, tt), with the damped decoupling in place.
 - The bias cell's start-up pull-up injects into the core, so the bias current follows VOUT (E9); a rebuilt cell did not start from a held supply.
 - At the crossing of slow devices with low resistors PGOOD rises at 2.34 V, close to the passive level at 10 mA.
-- The active diodes are not yet drawn, so no figure comes from an extracted layout.
+- With the drawn comparators the request path is slower than on the schematic, so each conduction starts late: the loop-off conversion ratio is 1.557 to 1.572 against 1.6, and the offset loops need more updates to lock (Design notes, comparator delays after extraction).
 - The real-number model, the logic's own bench and the stock-flow run of skip_ctrl are not built.

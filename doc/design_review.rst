@@ -69,13 +69,13 @@ Plan review
      - Medium
      - The switch voltage is sampled at the start of the turn-off edge, while the channel conducts.
      - Row offset_loop_lock at ss_cold and ff_hot, and with the extracted AC node once drawn.
-     - Met on the schematic at every corner: 13, 9 and 9 cycles at tt, ss_cold and ff_hot (sign-off run). The extracted AC node waits for the layout.
+     - Met on the schematic at every corner: 13, 9 and 9 cycles at tt, ss_cold and ff_hot (sign-off run). With the drawn active diodes extracted, before the comparators were re-centred, 12 cycles at tt (offset-loop bench); the figures of the re-centred comparators are not yet read.
    * - D10
      - Conduction loss taken from the wrong pulse shape.
      - Medium
      - The stiff link makes conduction loss follow the switch resistance.
      - Row pce at every corner on the extracted active diodes.
-     - Open: waits for the drawn active diodes.
+     - Met on the drawn active diodes: 82.8, 86.3 and 83.6% at tt, ss_cold and ff_hot against 75% on Magic's netlists with every finger kept, and 86.9, 85.7 and 83.8% with the fingers joined, as the sign-off now simulates them (pce bench, clean-clone run).
 
 Second review
 -------------

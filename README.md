@@ -21,43 +21,43 @@ Every block is a hand-written SPICE subcircuit in `spice/`, and `spice/skodouble
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on this revision (the sign-off runs `signoff run signoff/skodoubler.toml` and `signoff run signoff/active_diode.toml`), simulated on the schematic netlists with junction areas and estimated wire loads. None comes from an extracted layout, because nothing is drawn yet, and none from a model, which is not built yet. Ranges span the load and link combinations of the row.
+The figures below come from the clean-clone run of `.ci/run` on the previous commit (3e286c6), with the active diodes (switch_p, cmp_p, switch_n, cmp_n) on their extracted netlists (Magic, capacitance only, fingers joined) and the other blocks on their schematic netlists with junction areas and estimated wire loads; none comes from a model. That run's active-diode configuration still simulated Magic's netlists with every finger kept, and it passed there (SIGNOFF PASS). This commit only joins those fingers too, which the Layout section compares. Rows marked "re-centring runs" were not finished by that run when this table was written, and come from the charge-bound and update-gain runs made while the comparators were re-centred for their wiring, on the same netlists; rows marked "schematic" are the previous revision's schematic figures, not yet read from an extracted run. Ranges span the load and link combinations of the row.
 
 | Row | Limit | tt | ss_cold (ss, -40 C) | ff_hot (ff, 125 C) | Status |
 |---|---|---|---|---|---|
-| vout_level, 1 to 10 mA, 2.3 and 3.0 V | 3.2 to 3.4 V | 3.282 to 3.310 | 3.268 to 3.301 | 3.271 to 3.291 | met |
-| ripple, same runs, 20 MHz probe | at most 60 mV | 40.3 to 79.8 | 27.4 to 79.8 | 30.7 to 76.7 | unmet at 3.0 V, 10 mA (tt 79.8, ss_cold 79.8, ff_hot 76.7) |
-| vout_level_mid_link, 2.5 and 2.7 V, 10 mA | 3.2 to 3.4 V | 3.288, 3.285 | 3.274, 3.274 | 3.273, 3.271 | met |
-| ripple_mid_link, 2.5 and 2.7 V, 10 mA | at most 60 mV | 70.7, 78.7 | 67.3, 59.1 | 62.4, 73.2 | unmet except at 2.7 V, ss_cold |
-| vcr, loop off, 2.3 V, 10 mA | at least 1.6 | 1.651 | 1.660 | 1.650 | met |
-| pce, 2.3 V, 5 mA | at least 75% | 87.7 | 86.3 | 85.6 | met on the schematic; the row asks for extracted active diodes, not drawn yet |
-| pce_typical (stretch) | at least 80% | 87.7 |  |  | met on the schematic |
-| startup, 2.3 V, 1 mA, from 0 V | at most 50 us | 13.09 | 24.87 | 11.34 | met (REF_OK at 12.7, 18.7 and 8.1 us) |
-| reverse_charge, 20 mismatch samples | at most 10% |  | no value (unsettled, too few comparator-ended conductions or no forward charge in all 20) | 2 of 20 valued, 1.13 and 1.35% | no value: 38 of 40 runs unsettled, with too few comparator-ended conductions before or none after the skip, or with a conduction without forward charge; 2 unsettled runs show 8.1e4 and 1.0e5% from a reverse conduction at the release of the skip |
-| iq | at most 300 uA | 219.2 |  |  | met |
-| function_typical, 3.0 V, 5 mA | 3.2 to 3.4 V | 3.295 |  |  | met |
-| function | 3.2 to 3.4 V | 3.295 | 3.282 | 3.283 | met |
-| offset_loop_lock, worse of two starts | at most 50 cycles | 13 | 9 | 9 | met |
+| vout_level, 1 to 10 mA, 2.3 and 3.0 V | 3.2 to 3.4 V | 3.280 to 3.308 | 3.271 to 3.299 | 3.271 to 3.291 | met |
+| ripple, same runs, 20 MHz probe | at most 60 mV | 35.5 to 83.2 | 24.9 to 64.3 | 25.6 to 71.6 | unmet at 3.0 V, 10 mA |
+| vout_level_mid_link, 2.5 and 2.7 V, 10 mA | 3.2 to 3.4 V | 3.283, 3.281 | 3.267, 3.261 | 3.270, 3.271 | met |
+| ripple_mid_link, 2.5 and 2.7 V, 10 mA | at most 60 mV | 69.4, 80.4 | 71.7, 88.8 | 65.1, 72.5 | unmet |
+| vcr, loop off, 2.3 V, 10 mA | at least 1.6 | 1.565 | 1.572 | 1.557 | unmet (1.651, 1.660, 1.650 on the schematic): the drawn request path starts each conduction late |
+| pce, 2.3 V, 5 mA | at least 75% | 86.9 | 85.7 | 83.8 | met |
+| pce_extracted (active-diode configuration), as extracted with every finger kept | at least 75% | 82.8 | 86.3 | 83.6 | met |
+| startup, 2.3 V, 1 mA, from 0 V | at most 50 us | 14.20 | 24.25 | 12.28 | met (REF_OK at 13.9, 20.7 and 9.2 us) |
+| reverse_charge, 20 mismatch samples | at most 10% |  | 4 of 20 valued, 5.5 to 14.1% | 10 of 20 valued, 0.86 to 2.59% | unmet: 26 runs without a value, two values over 10% |
+| iq | at most 300 uA | 221.5 |  |  | met |
+| function_typical, 3.0 V, 5 mA | 3.2 to 3.4 V | 3.299 |  |  | met |
+| function | 3.2 to 3.4 V | 3.299 | 3.277 | 3.285 | met |
+| offset_loop_lock, worse of two starts | at most 50 cycles | 13 (schematic) | 9 (schematic) | 9 (schematic) | 12 at tt with the first drawn comparators |
 | bias_startup, 10 us and 1 ms ramps | at most 10 us | 1.97 | 4.16 | 0.008 | met |
-| ov_peak (project row), loop off, 3.0 V, 1 mA, at the die | at most 4.8 V | 4.53 | 4.58 | 4.42 | met (at the pin 4.30, 4.35, 4.21 V) |
-| ov_start_peak (project row), start from 0 V, 3.0 V, 1 mA, at the die | at most 4.8 V |  | 3.76 | 3.60 | met (the sign-off run read the first 30 us; a 60 us run of this revision's netlist gives the same peaks) |
-| startup_full_load (project row), 2.3 V, 10 mA, from 0 V | at most 50 us |  | 33.44 |  | met |
-| dropout_recovery (project row), 5 us drop-out, 2.3 V, 10 mA | at most 50 us |  | 6.80 (lowest output 2.37 V, PGOOD stays high) |  | met |
-| bandgap_phase_margin (project row) | at least 45 deg | 68.6 | 61.7 | 65.5 | met |
-| regulation_threshold_rise and _fall (project rows), 50 samples | 3.22 to 3.38 V | 3.260 to 3.371 rising, 3.248 to 3.359 falling | 3.251 to 3.364, 3.241 to 3.354 | 3.250 to 3.355, 3.238 to 3.344 | met |
-| midpoint_balance (project row), 3.0 V, 10 mA, 0.3 V off balance | at most 5% | 2.16 | 2.17 (`make record-midpoint`, an earlier revision with the 16 us hold) |  | met |
-| charge_bound_low and _high (project rows), 2.6 and 3.0 V | 2.4 to 3.0 nC | 2.591 to 2.774 | 2.516 to 2.859 | 2.655 to 2.736 | met |
-| update_gain_p (project row), 2.3 V | 0.3 to 0.5 | 0.467 | 0.870 | 0.327 | unmet at ss_cold |
-| update_gain_n (project row), 2.3 V | 0.3 to 0.5 | 0.430 | 0.916 | 0.290 | unmet at ss_cold and ff_hot |
-| lock_updates_p and _n (project rows), 2.3 V | at most 10 updates | 10, 8 | 7, 5 | 10, 9 | met |
-| ripple_die (stretch, project row), 3.0 V, 10 mA, full band | at most 60 mV | 707 at the die, 264 at the pin |  |  | unmet, printed |
+| ov_peak (project row), loop off, 3.0 V, 1 mA, at the die | at most 4.8 V | 4.51 | 4.62 | 4.41 | met (at the pin 4.32, 4.35, 4.22 V) |
+| ov_start_peak (project row), start from 0 V, 3.0 V, 1 mA, at the die | at most 4.8 V |  | 3.76 (schematic) | 3.60 (schematic) | 3.64 and 3.50 V at 2.3 V in the start-up runs above |
+| startup_full_load (project row), 2.3 V, 10 mA, from 0 V | at most 50 us |  | 33.44 (schematic) |  | not yet read |
+| dropout_recovery (project row), 5 us drop-out, 2.3 V, 10 mA | at most 50 us |  | 6.80 (schematic) |  | not yet read |
+| bandgap_phase_margin (project row) | at least 45 deg | 68.6 | 61.7 | 65.5 | met (schematic run of the previous revision) |
+| regulation_threshold_rise and _fall (project rows), 50 samples | 3.22 to 3.38 V | 3.248 to 3.371 | 3.241 to 3.364 | 3.238 to 3.355 | met (schematic run of the previous revision) |
+| midpoint_balance (project row), 3.0 V, 10 mA, 0.3 V off balance | at most 5% | 2.16 (schematic) |  |  | not yet read |
+| charge_bound_low and _high (project rows), 2.6 and 3.0 V, P and N sides | 2.4 to 3.0 nC | 2.56 to 2.78 (re-centring runs) | 2.52 to 2.56 P, 3.03 to 3.16 N (re-centring runs) | 2.60 to 2.86 (re-centring runs) | unmet on the N side at ss_cold |
+| update_gain_p (project row), 2.3 V | 0.3 to 0.5 | 0.312 (re-centring runs) | 0.063 | 0.312 | unmet at ss_cold |
+| update_gain_n (project row), 2.3 V | 0.3 to 0.5 | 0.371 (re-centring runs) | 1.617 | 0.360 | unmet at ss_cold |
+| lock_updates_p and _n (project rows), 2.3 V | at most 10 updates | 13, 12 (re-centring runs) | 11, 10 | 12, 9 | unmet |
+| ripple_die (stretch, project row), 3.0 V, 10 mA, full band | at most 60 mV | 707 at the die, 264 at the pin (schematic) |  |  | unmet, printed |
 | model_ripple, logic and flow rows |  |  |  |  | not built |
 
-The planted fault (hold_cap_by_side, the P-side hold capacitor scaled by its side instead of its area) makes lock_updates_p fail, as its entry asks (faults check passed). Open items, with their measured values, recorded attempts and reasons, are listed in `signoff/pending`, which `.ci/run` prints. The ripple at 10 mA over the link range was recorded by `make sweep-ripple` on the previous revision in Ripple over the link amplitude (tt: 51.8 mV at 2.3 V, 60.8 to 64.2 mV from 2.4 to 3.0 V). Records of this revision are in doc/records/ and summarised in the datasheet and in Crossings: the bandgap over 300 mismatch samples at tt (`make record-bandgap-mismatch`: VREF sigma 0.455% of its mean, REF_OK high in every sample), the passive level and PGOOD levels at ss -40 C (`make record-passive-level`: 2.355 V at 10 mA, 3.150 V at 1 mA, PGOOD at 2.199 and 2.005 V, controller working from 1.7 V) and each block's shortest bench at four crossings (`make record-crossings`). `make record-full-load` gives 21.93 us at tt and 19.5 us at ff_hot for the start at 10 mA; its drop-out runs were stopped unfinished. The design review of the plan and of the first circuit, with their status, is in Design review, and the failures met while designing in Design notes; all three are in doc/.
+The planted layout fault (centroid_drain, one finger of the comparator's input pair drawn to the wrong net) makes LVS of cmp_p fail, as its entry asks (faults check passed in the active-diode configuration). The planted circuit fault (hold_cap_by_side) aims at lock_updates_p, which the drawn comparators now miss without it, so it is listed. Open items, with their measured values, recorded attempts and reasons, are listed in `signoff/pending`, which `.ci/run` prints. The ripple at 10 mA over the link range was recorded by `make sweep-ripple` on an earlier schematic revision in Ripple over the link amplitude. Records in doc/records/ come from schematic runs of earlier revisions, as each file's first line says: the bandgap over 300 mismatch samples at tt (`make record-bandgap-mismatch`: VREF sigma 0.455% of its mean, REF_OK high in every sample), the passive level and PGOOD levels at ss -40 C (`make record-passive-level`: 2.355 V at 10 mA, 3.150 V at 1 mA, PGOOD at 2.199 and 2.005 V, controller working from 1.7 V) and each block's shortest bench at four crossings (`make record-crossings`). `make record-full-load` gave 21.93 us at tt and 19.5 us at ff_hot for the start at 10 mA; its drop-out runs were stopped unfinished. The design review of the plan and of the first circuit, with their status, is in Design review, and the failures met while designing in Design notes; all three are in doc/.
 
 ### Simulation time
 
-The clean-clone run of `.ci/run` on this revision took 5872 s (98 minutes) on 8 cores, with 257 ngspice runs reporting 40878 s of elapsed time between them (681 minutes; the 40 runs of the reverse row 16018 s, the 18 regulation runs 6778 s, the six start-up runs 5299 s). The previous revision took 7449 s here, over the 120 minute limit, until the regulated benches began to start from the operating point of the held stack instead of a 16 us hold (design notes, sign-off time over its budget). That run read the ov_start_peak row over the first 30 us of its start; the row now reads the whole 60 us start again, which adds two runs of about 30 us each (the peaks are the same). The run is still far over the 30 minute aim and the 240 CPU minute budget, which is listed in `signoff/pending`.
+The last schematic clean-clone run of `.ci/run` took 5872 s (98 minutes) on 8 cores, with 257 ngspice runs reporting 40878 s of elapsed time (681 minutes, the 40 runs of the reverse row 16018 s). The clean-clone run of the previous commit, the first with the active diodes extracted, had not finished after 105 minutes: its regulated runs took 560 to 1094 s each against about 376 s, partly because the active-diode configuration's three efficiency runs on Magic's unjoined netlists (1611 to 1655 s each) shared the cores with it, and its reverse runs 390 to 530 s each. This commit joins the fingers in that configuration too. The run stays far over the 30 minute aim and the 240 CPU minute budget, which is listed in `signoff/pending`.
 
 ## Layout
 
@@ -66,27 +66,27 @@ The two active diodes are drawn by one Magic script from the kit's device genera
 | Cell | Size (um) | Area (um2) | Picture |
 |---|---|---|---|
 | switch_p | 237.1 x 176.1 | 41753 | doc/layout_switch_p.png |
-| cmp_p | 142.7 x 116.8 | 16665 | doc/layout_cmp_p.png |
+| cmp_p | 143.5 x 117.7 | 16886 | doc/layout_cmp_p.png |
 | switch_n | 257.5 x 135.8 | 34960 | doc/layout_switch_n.png |
-| cmp_n | 58.2 x 152.9 | 8901 | doc/layout_cmp_n.png |
+| cmp_n | 64.7 x 150.9 | 9757 | doc/layout_cmp_n.png |
 
 The wiring capacitance that extraction adds (capacitance only, Magic through `signoff extract`) is listed below as printed by `make wiring-caps`, each net's sum over every extracted capacitor that touches it, coupling to other nets included. Most of the AC figure of switch_p is coupling to VOUT between the 300 interleaved source and drain strips, and most of the bias figure is the extra plate capacitance that extraction gives each 30 um MIM unit of the 20 pF capacitor (about 79 fF a unit).
 
 | Net | switch_p | switch_n | cmp_p | cmp_n |
 |---|---|---|---|---|
 | AC | 1685 fF | 623 fF | 19.9 fF | 17.4 fF |
-| GP or GN | 902 fF | 356 fF | 203 fF | 204 fF |
+| GP or GN | 902 fF | 356 fF | 203 fF | 203 fF |
 | bias | 1172 fF | 1169 fF | | |
 | acb | 63.7 fF | 59.4 fF | | |
-| d1 (input drain) | | | 25.8 fF | 28.0 fF |
-| cg (diode gate) | | | 28.0 fF | 21.7 fF |
-| s1, s2 (input sources) | | | 23.2, 16.1 fF | 23.4, 20.8 fF |
-| qi (charge integrator) | | | 38.3 fF | 39.0 fF |
-| qb (conduction latch) | | | 29.9 fF | 42.4 fF |
-| req (request) | | | 23.1 fF | 38.6 fF |
-| om (offset mirror) | | | 28.1 fF | 17.9 fF |
+| d1 (input drain) | | | 25.8 fF | 28.3 fF |
+| cg (diode gate) | | | 28.0 fF | 23.3 fF |
+| s1, s2 (input sources) | | | 23.2, 16.1 fF | 22.9, 21.6 fF |
+| qi (charge integrator) | | | 33.2 fF | 37.4 fF |
+| qb (conduction latch) | | | 34.0 fF | 34.3 fF |
+| req (request) | | | 27.7 fF | 33.3 fF |
+| om (offset mirror) | | | 28.1 fF | 17.6 fF |
 
-Magic writes each finger as its own transistor, which makes a whole-circuit run about 2.4 times slower (an efficiency run at tt took 844 s against 347 s). The whole-circuit configuration therefore simulates the extracted netlists with the fingers of each device joined into one transistor of the same total width, finger count and junction areas (`layout/merge_fingers.py`, run by `make extract`), and the efficiency row of the active-diode configuration runs on Magic's netlists as extracted. At tt the two gave 85.51% and 85.76% efficiency for the same run.
+Magic writes each finger as its own transistor, which makes a whole-circuit run about 2.4 times slower (an efficiency run at tt took 844 s against 347 s). Both configurations therefore simulate the extracted netlists with the fingers of each device joined into one transistor of the same total width, finger count and junction areas (`layout/merge_fingers.py`, run by `make extract`). Before the comparators were re-centred the two netlists gave 85.51% (joined) and 85.76% (as extracted) for the same efficiency run at tt. With the re-centred comparators the clean-clone run of the previous commit, whose active-diode configuration still simulated Magic's netlists, gave 82.8, 86.3 and 83.6% on those and 86.9, 85.7 and 83.8% with the fingers joined (pce bench at tt, ss_cold and ff_hot), so the figure at tt moves by 4% between the two netlists; both meet the 75% and 80% limits.
 
 ## Use
 
@@ -114,7 +114,7 @@ The project needs ngspice 45, Python 3 (`make test` installs pytest where it is 
 | Configuration | Holds |
 |---|---|
 | `signoff/skodoubler.toml` | The whole rectifier, with the active diodes on their extracted netlists (fingers joined) and the other blocks on their schematics, every locked row of the specification, the project's own rows and the planted circuit fault |
-| `signoff/active_diode.toml` | The drawn active diodes (switch_p, cmp_p, switch_n, cmp_n): DRC, LVS, extraction, the efficiency row on Magic's extracted netlists, and the planted layout fault |
+| `signoff/active_diode.toml` | The drawn active diodes (switch_p, cmp_p, switch_n, cmp_n): DRC, LVS, extraction, the efficiency row on their extracted netlists (fingers joined), and the planted layout fault |
 
 ## Layout of the repository
 
