@@ -123,7 +123,7 @@ The reverse-charge figure is, on each switch, the larger of the reverse share of
 Results
 -------
 
-The output level, ripple, VCR, PCE, start-up at 1 mA, loop-off peak and quiescent current are from the clean-clone sign-off run of the previous commit, with the active diodes (switch_p, cmp_p, switch_n, cmp_n) on their extracted netlists (Magic, capacitance only, fingers joined) and the other blocks on their schematic netlists with junction areas and estimated wire loads. The other rows are the previous revision's schematic figures, not yet read from an extracted run. None comes from a model. The README holds the full table with its status and each figure's source; the main figures are repeated here.
+The output level, ripple, VCR, PCE, start-up at 1 mA, loop-off peak, quiescent current and offset loop lock are from the clean-clone sign-off run of the previous commit, with the active diodes (switch_p, cmp_p, switch_n, cmp_n) on their extracted netlists (Magic, capacitance only, fingers joined) and the other blocks on their schematic netlists with junction areas and estimated wire loads. The other rows are the previous revision's schematic figures, not yet read from an extracted run. None comes from a model. The README holds the full table with its status and each figure's source; the main figures are repeated here.
 
 .. list-table::
    :header-rows: 1
@@ -214,9 +214,9 @@ The output level, ripple, VCR, PCE, start-up at 1 mA, loop-off peak and quiescen
      - 300 uA
    * - Offset loop lock
      - loop off, 2.3 V, 10 mA, worse start
+     - 17 cycles
+     - 16 cycles
      - 12 cycles
-     - 9 cycles
-     - 9 cycles
      - 50 cycles
 
 Blocks

@@ -69,7 +69,7 @@ Plan review
      - Medium
      - The switch voltage is sampled at the start of the turn-off edge, while the channel conducts.
      - Row offset_loop_lock at ss_cold and ff_hot, and with the extracted AC node once drawn.
-     - Met on the schematic at every corner: 13, 9 and 9 cycles at tt, ss_cold and ff_hot (sign-off run). With the drawn active diodes extracted, before the comparators were re-centred, 12 cycles at tt (offset-loop bench); the figures of the re-centred comparators are not yet read.
+     - Met on the schematic at every corner: 13, 9 and 9 cycles at tt, ss_cold and ff_hot (sign-off run). Met with the drawn active diodes extracted, their AC node included: 17, 16 and 12 cycles (offset-loop bench, clean-clone run of the commit before the fingers were joined in both configurations).
    * - D10
      - Conduction loss taken from the wrong pulse shape.
      - Medium

@@ -37,7 +37,7 @@ The figures below come from the clean-clone run of `.ci/run` on the previous com
 | iq | at most 300 uA | 221.5 |  |  | met |
 | function_typical, 3.0 V, 5 mA | 3.2 to 3.4 V | 3.299 |  |  | met |
 | function | 3.2 to 3.4 V | 3.299 | 3.277 | 3.285 | met |
-| offset_loop_lock, worse of two starts | at most 50 cycles | 13 (schematic) | 9 (schematic) | 9 (schematic) | 12 at tt with the first drawn comparators |
+| offset_loop_lock, worse of two starts | at most 50 cycles | 17 | 16 | 12 | met (13, 9 and 9 on the schematic) |
 | bias_startup, 10 us and 1 ms ramps | at most 10 us | 1.97 | 4.16 | 0.008 | met |
 | ov_peak (project row), loop off, 3.0 V, 1 mA, at the die | at most 4.8 V | 4.51 | 4.62 | 4.41 | met (at the pin 4.32, 4.35, 4.22 V) |
 | ov_start_peak (project row), start from 0 V, 3.0 V, 1 mA, at the die | at most 4.8 V |  | 3.76 (schematic) | 3.60 (schematic) | 3.64 and 3.50 V at 2.3 V in the start-up runs above |
@@ -46,7 +46,7 @@ The figures below come from the clean-clone run of `.ci/run` on the previous com
 | bandgap_phase_margin (project row) | at least 45 deg | 68.6 | 61.7 | 65.5 | met (schematic run of the previous revision) |
 | regulation_threshold_rise and _fall (project rows), 50 samples | 3.22 to 3.38 V | 3.248 to 3.371 | 3.241 to 3.364 | 3.238 to 3.355 | met (schematic run of the previous revision) |
 | midpoint_balance (project row), 3.0 V, 10 mA, 0.3 V off balance | at most 5% | 2.16 (schematic) |  |  | not yet read |
-| charge_bound_low and _high (project rows), 2.6 and 3.0 V, P and N sides | 2.4 to 3.0 nC | 2.56 to 2.78 (re-centring runs) | 2.52 to 2.56 P, 3.03 to 3.16 N (re-centring runs) | 2.60 to 2.86 (re-centring runs) | unmet on the N side at ss_cold |
+| charge_bound_low and _high (project rows), 2.6 and 3.0 V, P and N sides | 2.4 to 3.0 nC | 2.556 to 2.769 | 2.52 to 2.56 P, 3.03 to 3.16 N (re-centring runs) | 2.60 to 2.86 (re-centring runs) | unmet on the N side at ss_cold |
 | update_gain_p (project row), 2.3 V | 0.3 to 0.5 | 0.312 (re-centring runs) | 0.063 | 0.312 | unmet at ss_cold |
 | update_gain_n (project row), 2.3 V | 0.3 to 0.5 | 0.371 (re-centring runs) | 1.617 | 0.360 | unmet at ss_cold |
 | lock_updates_p and _n (project rows), 2.3 V | at most 10 updates | 13, 12 (re-centring runs) | 11, 10 | 12, 9 | unmet |
