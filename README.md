@@ -46,7 +46,7 @@ The figures below come from the clean-clone run of `.ci/run` on the previous com
 | bandgap_phase_margin (project row) | at least 45 deg | 68.6 | 61.7 | 65.5 | met (schematic run of the previous revision) |
 | regulation_threshold_rise and _fall (project rows), 50 samples | 3.22 to 3.38 V | 3.248 to 3.371 | 3.241 to 3.364 | 3.238 to 3.355 | met (schematic run of the previous revision) |
 | midpoint_balance (project row), 3.0 V, 10 mA, 0.3 V off balance | at most 5% | 2.16 (schematic) |  |  | not yet read |
-| charge_bound_low and _high (project rows), 2.6 and 3.0 V, P and N sides | 2.4 to 3.0 nC | 2.556 to 2.769 | 2.52 to 2.56 P, 3.03 to 3.16 N (re-centring runs) | 2.60 to 2.86 (re-centring runs) | unmet on the N side at ss_cold |
+| charge_bound_low and _high (project rows), 2.6 and 3.0 V, P and N sides | 2.4 to 3.0 nC | 2.556 to 2.769 | 2.506 to 3.158 | 2.651 to 2.865 | unmet at ss_cold (3.042 and 3.158 nC at 3.0 and 2.6 V) |
 | update_gain_p (project row), 2.3 V | 0.3 to 0.5 | 0.312 (re-centring runs) | 0.063 | 0.312 | unmet at ss_cold |
 | update_gain_n (project row), 2.3 V | 0.3 to 0.5 | 0.371 (re-centring runs) | 1.617 | 0.360 | unmet at ss_cold |
 | lock_updates_p and _n (project rows), 2.3 V | at most 10 updates | 13, 12 (re-centring runs) | 11, 10 | 12, 9 | unmet |
