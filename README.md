@@ -21,7 +21,7 @@ Every block is a hand-written SPICE subcircuit in `spice/`, and `spice/skodouble
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on the previous commit (3e286c6), with the active diodes (switch_p, cmp_p, switch_n, cmp_n) on their extracted netlists (Magic, capacitance only, fingers joined) and the other blocks on their schematic netlists with junction areas and estimated wire loads; none comes from a model. That run's active-diode configuration still simulated Magic's netlists with every finger kept, and it passed there (SIGNOFF PASS). This commit only joins those fingers too, which the Layout section compares. Rows marked "re-centring runs" were not finished by that run when this table was written, and come from the charge-bound and update-gain runs made while the comparators were re-centred for their wiring, on the same netlists; rows marked "schematic" are the previous revision's schematic figures, not yet read from an extracted run. Ranges span the load and link combinations of the row.
+The figures below come from the clean-clone run of `.ci/run` on the previous commit (3e286c6), with the active diodes (switch_p, cmp_p, switch_n, cmp_n) on their extracted netlists (Magic, capacitance only, fingers joined) and the other blocks on their schematic netlists with junction areas and estimated wire loads; none comes from a model. That run's active-diode configuration still simulated Magic's netlists with every finger kept, and it passed there (SIGNOFF PASS). This commit only joins those fingers too, which the Layout section compares. Rows marked "schematic" are the previous revision's schematic figures, not yet read from an extracted run. Ranges span the load and link combinations of the row.
 
 | Row | Limit | tt | ss_cold (ss, -40 C) | ff_hot (ff, 125 C) | Status |
 |---|---|---|---|---|---|
@@ -45,15 +45,15 @@ The figures below come from the clean-clone run of `.ci/run` on the previous com
 | dropout_recovery (project row), 5 us drop-out, 2.3 V, 10 mA | at most 50 us |  | 6.80 (schematic) |  | not yet read |
 | bandgap_phase_margin (project row) | at least 45 deg | 68.6 | 61.7 | 65.5 | met (schematic run of the previous revision) |
 | regulation_threshold_rise and _fall (project rows), 50 samples | 3.22 to 3.38 V | 3.248 to 3.371 | 3.241 to 3.364 | 3.238 to 3.355 | met (schematic run of the previous revision) |
-| midpoint_balance (project row), 3.0 V, 10 mA, 0.3 V off balance | at most 5% | 2.16 (schematic) |  |  | not yet read |
+| midpoint_balance (project row), 3.0 V, 10 mA, 0.3 V off balance | at most 5% | 2.21 |  |  | met |
 | charge_bound_low and _high (project rows), 2.6 and 3.0 V, P and N sides | 2.4 to 3.0 nC | 2.556 to 2.769 | 2.506 to 3.158 | 2.651 to 2.865 | unmet at ss_cold (3.042 and 3.158 nC at 3.0 and 2.6 V) |
-| update_gain_p (project row), 2.3 V | 0.3 to 0.5 | 0.312 (re-centring runs) | 0.063 | 0.312 | unmet at ss_cold |
-| update_gain_n (project row), 2.3 V | 0.3 to 0.5 | 0.371 (re-centring runs) | 1.617 | 0.360 | unmet at ss_cold |
-| lock_updates_p and _n (project rows), 2.3 V | at most 10 updates | 13, 12 (re-centring runs) | 11, 10 | 12, 9 | unmet |
+| update_gain_p (project row), 2.3 V | 0.3 to 0.5 | 0.380 | 0.670 | 0.317 | unmet at ss_cold |
+| update_gain_n (project row), 2.3 V | 0.3 to 0.5 | 0.341 | 1.648 | 0.384 | unmet at ss_cold |
+| lock_updates_p and _n (project rows), 2.3 V | at most 10 updates | 16, 12 | 8, 10 | 12, 8 | unmet at tt and ff_hot |
 | ripple_die (stretch, project row), 3.0 V, 10 mA, full band | at most 60 mV | 707 at the die, 264 at the pin (schematic) |  |  | unmet, printed |
 | model_ripple, logic and flow rows |  |  |  |  | not built |
 
-The planted layout fault (centroid_drain, one finger of the comparator's input pair drawn to the wrong net) makes LVS of cmp_p fail, as its entry asks (faults check passed in the active-diode configuration). The planted circuit fault (hold_cap_by_side) aims at lock_updates_p, which the drawn comparators now miss without it, so it is listed. Open items, with their measured values, recorded attempts and reasons, are listed in `signoff/pending`, which `.ci/run` prints. The ripple at 10 mA over the link range was recorded by `make sweep-ripple` on an earlier schematic revision in Ripple over the link amplitude. Records in doc/records/ come from schematic runs of earlier revisions, as each file's first line says: the bandgap over 300 mismatch samples at tt (`make record-bandgap-mismatch`: VREF sigma 0.455% of its mean, REF_OK high in every sample), the passive level and PGOOD levels at ss -40 C (`make record-passive-level`: 2.355 V at 10 mA, 3.150 V at 1 mA, PGOOD at 2.199 and 2.005 V, controller working from 1.7 V) and each block's shortest bench at four crossings (`make record-crossings`). `make record-full-load` gave 21.93 us at tt and 19.5 us at ff_hot for the start at 10 mA; its drop-out runs were stopped unfinished. The design review of the plan and of the first circuit, with their status, is in Design review, and the failures met while designing in Design notes; all three are in doc/.
+The planted layout fault (centroid_drain, one finger of the comparator's input pair drawn to the wrong net) makes LVS of cmp_p fail, as its entry asks (faults check passed in the active-diode configuration). The planted circuit fault (hold_cap_by_side) aims at lock_updates_p, which the drawn comparators now meet only at ss_cold. Open items, with their measured values, recorded attempts and reasons, are listed in `signoff/pending`, which `.ci/run` prints. The ripple at 10 mA over the link range was recorded by `make sweep-ripple` on an earlier schematic revision in Ripple over the link amplitude. Records in doc/records/ come from schematic runs of earlier revisions, as each file's first line says: the bandgap over 300 mismatch samples at tt (`make record-bandgap-mismatch`: VREF sigma 0.455% of its mean, REF_OK high in every sample), the passive level and PGOOD levels at ss -40 C (`make record-passive-level`: 2.355 V at 10 mA, 3.150 V at 1 mA, PGOOD at 2.199 and 2.005 V, controller working from 1.7 V) and each block's shortest bench at four crossings (`make record-crossings`). `make record-full-load` gave 21.93 us at tt and 19.5 us at ff_hot for the start at 10 mA; its drop-out runs were stopped unfinished. The design review of the plan and of the first circuit, with their status, is in Design review, and the failures met while designing in Design notes; all three are in doc/.
 
 ### Simulation time
 
