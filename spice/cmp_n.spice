@@ -56,7 +56,7 @@ xhc qi hg rd pw sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 * charge integrator, cleared until the conduction starts and held to the end of the half-cycle
 * xrq adds the replica current times the decision delay, so the charge that flows while the latch and driver react is counted ahead
 xrq qc qi vss sky130_fd_pr__res_high_po w=0.35 l=10  $ 10 kohm, with xci the decision delay of the drawn latch and driver
-xci vss qc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=33 l=2.5 nf=8 ad=6 as=6 pd=48 ps=48  $ gate in inversion, which holds over corners where a mim cap moves 12%, narrowed for the 55 fF of wiring on qi and qc and the later start of the hold loop
+xci vss qc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=33 l=2.5 nf=8 ad=4.8 as=4.8 pd=38.4 ps=38.4  $ gate in inversion, which holds over corners where a mim cap moves 12%, narrowed for the 55 fF of wiring on qi and qc and the later start of the hold loop
 xclr qi done vout vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
 xth qi lim vout vss gate_inv wn=2 wp=4  $ twice the default, for the 45 fF of wiring on lim
 xtk qi lim vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, snaps the decision and holds lim to the end of the half-cycle
