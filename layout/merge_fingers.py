@@ -8,20 +8,9 @@ with drain and source exchanged is turned round first, its areas and perimeters 
 """
 import sys
 
-from wiring_caps import value as number
+from wiring_caps import logical, value as number
 
 ADDED = ("w", "nf", "ad", "as", "pd", "ps")
-
-
-def logical(text):
-    joined = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
 
 
 def transistor(line):

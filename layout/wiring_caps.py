@@ -13,19 +13,22 @@ def value(text):
     return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
 
 
-def lines(path):
-    """The netlist's logical lines, continuations joined and comments dropped."""
+def logical(text):
+    """The netlist's logical lines, continuations joined."""
     joined = []
-    with open(path) as handle:
-        for raw in handle:
-            line = raw.strip()
-            if not line or line.startswith("*"):
-                continue
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:].strip()
-            else:
-                joined.append(line)
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
     return joined
+
+
+def lines(path):
+    """The netlist's logical lines with blanks and comments dropped."""
+    with open(path) as handle:
+        return [line.strip() for line in logical(handle.read()) if line.strip() and not line.lstrip().startswith("*")]
 
 
 def net_caps(path):
