@@ -225,3 +225,5 @@ Comparator delays after extraction
 With the drawn comparators extracted, rows met on the schematic were missed at tt: the charge of a conduction ended by the charge bound rose from 2.6 to 2.75 nC to 3.9 nC on the P side and 4.8 nC on the N side at 3.0 V (charge-bound bench), the loop-off conversion ratio fell from 1.651 to 1.552 (vcr bench), and the offset loops took 12 and 11 updates to lock against 10 and 8 (update-gain bench). Runs with only the switches extracted gave 2.62 to 2.75 nC and with only the comparators extracted 1.553, so the comparators' wiring is the cause. Extraction adds 20 to 90 fF to nodes that minimum-size stages drive, against the 10 to 50 fF estimates that a few nodes carried before. In cmp_p it adds 38 fF on qi and 30 fF on qc to the 0.32 pF integrator, and 26 fF on d1 (10 fF estimate), 49 fF on trip_n, 30 fF on qb, 38 fF on q, 48 fF on dnb, 51 fF on dn and 90 fF on up_n (50 fF estimates). A probe of the charge-bound run showed 4.5 ns from qi crossing half of VOUT to the gate off, against 2.5 ns on the schematic, with qi rising at 0.1 V/ns against 0.18 V/ns, so the bound both trips later and acts later. A probe of the vcr run showed 10.8 to 11.8 ns from AC crossing VOUT to the gate on, against 7.0 to 8.2 ns, most of it before the request rises (10 ns against 6 ns), so each conduction starts late and loses charge.
 
 The comparators were re-centred for their wiring. In both, the stages of the decision path that now drive mostly wiring were widened (the snap inverter xth, the latch reset xrt and the latch inverter xq, and in cmp_p the first driver inverter xdn1), the latch and integrator devices were moved closer together, and the integrator was re-timed with its wiring counted: in cmp_p xci went from 44 to 30 um with xrq from 8.7 to 16 kohm, in cmp_n xci from 41.2 to 33 um with xrq from 9.2 to 10 kohm. In cmp_n a probe also showed the holding loop's gate node hg knocked from 0.8 to 0.34 V at turn-on and 4 ns late to recover through its 28 fF of wiring, so that about 1 nC of switch charge went uncounted; its mirror (xhn, xhp) now runs twice the current. In the runs made while re-centring (charge-bound bench, extracted cells) the P side then held 2.57 to 2.73 nC at tt, 2.52 to 2.56 nC at ss_cold and 2.60 to 2.86 nC at ff_hot, and the N side 2.56 to 2.78 nC at tt and 2.71 to 2.77 nC at ff_hot but 3.03 to 3.16 nC at ss_cold, where the slow part is qi reaching the threshold of xth. The turn-on path (d1 at 26 to 28 fF charged by the 10 uA load, then req_n and req) is not yet changed, and with it the conversion ratio and the lock updates (13 and 12 at tt on the two sides in those runs) stay as the probe found them.
+
+A second probe of the vcr run at tt (extracted cells, request nodes saved) located the late turn-on. In cmp_p, d1 sits at 0 V until AC comes within about 0.2 V of VOUT, and the request inverter xr1 (wn=0.5, wp=4) tripped near the top of the supply, so d1 needed 0.3 to 0.4 V of input overdrive and crossed mid-supply 8 ns after AC crossed VOUT, against 5 ns on the schematic; its 0.5 um pull-down then took 2 ns more to discharge the 38 fF on req_n, against 0.4 ns. In cmp_n, d1 crossed mid-supply 7 ns after the crossing against 3 to 4 ns, and the 1 um pull-up of its request inverter took 2 to 3 ns more on req. Three attempts, each run with the vcr and update-gain benches at tt on the extracted cells: (1) the front-end load current doubled in both comparators (load pairs from l=2 to l=1): vcr 1.578 and 16 and 14 lock updates, since the input device must then overcome a larger load before d1 rises; (2) the same with the P-side request inverter twice as wide: vcr 1.576; (3) the request inverters re-ratioed so that each trips on the side d1 starts from and drives its wired output hard, cmp_p xr1 wn=4 wp=4 and cmp_n xr1 wn=2 wp=4: vcr 1.610, 1.617 and 1.609 at tt, ss_cold and ff_hot, met. The turn-off side of the same inverters is slower now, which the offset loop absorbs: lock updates 13, 8 and 11 (P) and 11, 7 and 12 (N), so lock_updates still misses at tt and ff_hot, and the earlier request raised the P update gain at tt from 0.380 to 0.566 (update-gain bench, same cells). The third is drawn; the load pairs keep l=2.

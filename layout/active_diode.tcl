@@ -735,7 +735,7 @@ proc draw_cmp_p {} {
     set x [expr {$x + 4.5 + 2.0}]
 
     # request inverter pull-down
-    set x [fet_top xr1n nfet 0.5 0.5 1 d1 {req_n vss} $x $ytop_c]
+    set x [fet_top xr1n nfet 4 0.5 1 d1 {req_n vss} $x $ytop_c]
 
     # load pair, two rows of interleaved fingers, the lower row shifted by half a pitch
     set x_l [expr {$x + 0.6}]
@@ -1093,7 +1093,7 @@ proc draw_cmp_n {} {
     set x [segment xrs2_a 7.5 s2 rs2_mid [expr {$x + 1.15}] $y]
     set x [segment xrs2_b 7.5 rs2_mid vss [expr {$x + 1.15}] $y]
     set x [segment xrs1_b 7.5 rs1_mid s0 [expr {$x + 1.15}] $y]
-    set x [fet_bottom xr1_n nfet 4 0.5 1 d1 {req vss} [expr {$x + 2.0}] $y]
+    set x [fet_bottom xr1_n nfet 2 0.5 1 d1 {req vss} [expr {$x + 2.0}] $y]
 
     # bias and integrator
     set x [segment xrq 10 qc qi [expr {$x + 1.5}] $y]
@@ -1158,7 +1158,7 @@ proc draw_cmp_n {} {
     set x [fet_bottom xl2_b pfet 4 2 1 pb {cg vout} [expr {$x + 1.0}] $y]
     set x [fet_bottom xl1_b pfet 4 2 1 pb {d1 vout} [expr {$x + 1.0}] $y]
     set x [fet_bottom xpd pfet 4 2 1 pb {pb vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xr1_p pfet 1 0.5 1 d1 {req vout} [expr {$x + 1.0}] $y]
+    set x [fet_bottom xr1_p pfet 4 0.5 1 d1 {req vout} [expr {$x + 1.0}] $y]
     set x [fet_bottom xo2 pfet 2 0.5 1 offen_n {o1 s1} [expr {$x + 1.0}] $y]
     set x [fet_bottom xo3 pfet 2 0.5 1 offen {vss o1} [expr {$x + 1.0}] $y]
     set x [fet_bottom xg1_p pfet 4 0.5 1 gn {vout gon_n} [expr {$x + 1.0}] $y]
