@@ -523,6 +523,16 @@ proc fet_top {name type w l nf gate strips xl ytop} {
     return [expr {$xg + 0.8}]
 }
 
+# one pmos in an n-well of its own, ringed to the height ring_top and tied to the net tie;
+# returns the right edge of the ring
+proc fet_own_well {name w l gate strips x ytop depth ring_top tie tap} {
+    set x_end [fet_top $name pfet $w $l 1 $gate $strips $x $ytop]
+    rect nwell [expr {$x - 2.8}] [expr {$ytop - $depth - 0.5}] [expr {$x_end + 1.3}] [expr {$ring_top + 0.5}]
+    ring n [expr {$x - 2.3}] [expr {$ytop - $depth}] [expr {$x_end + 0.8}] $ring_top 0.6 $tap
+    pad $tie [expr {$x - 2.0}] [expr {$ring_top - 0.3}]
+    return [expr {$x_end + 0.8}]
+}
+
 # band of transistors, tops aligned
 proc fet_row {type x ytop devices} {
     foreach device $devices {
@@ -764,11 +774,7 @@ proc draw_cmp_p {} {
 
     # offset current source, own well
     set x [expr {$ring_c_right + 4.5}]
-    set x_ov [fet_top xov pfet 8 1 1 vea {om ovs} $x $ytop_c]
-    rect nwell [expr {$x - 2.8}] [expr {$ytop_c - 10.5}] [expr {$x_ov + 1.3}] [expr {$ring_c_top + 0.5}]
-    ring n [expr {$x - 2.3}] [expr {$ytop_c - 10.0}] [expr {$x_ov + 0.8}] $ring_c_top 0.6 $tap
-    pad ovs [expr {$x - 2.0}] [expr {$ring_c_top - 0.3}]
-    set x_c_end [expr {$x_ov + 0.8}]
+    set x_c_end [fet_own_well xov 8 1 vea {om ovs} $x $ytop_c 10.0 $ring_c_top ovs $tap]
 
     set chan_c [expr {$ring_c_top + 1.0}]
     set chan_c_top [band_channel $chan_c {
@@ -812,11 +818,7 @@ proc draw_cmp_p {} {
 
     # request inverter pull-up next to the input pair, in a vout well of its own
     set x [expr {$ring_a_right + 6.0}]
-    set x_r1 [fet_top xr1p pfet 4 0.5 1 d1 {req_n vout} $x $ytop_a]
-    rect nwell [expr {$x - 2.8}] [expr {$ytop_a - 7.0}] [expr {$x_r1 + 1.3}] [expr {$ring_a_top + 0.5}]
-    ring n [expr {$x - 2.3}] [expr {$ytop_a - 6.5}] [expr {$x_r1 + 0.8}] $ring_a_top 0.6 $tap
-    pad vout [expr {$x - 2.0}] [expr {$ring_a_top - 0.3}]
-    set x_a_end [expr {$x_r1 + 0.8}]
+    set x_a_end [fet_own_well xr1p 4 0.5 d1 {req_n vout} $x $ytop_a 6.5 $ring_a_top vout $tap]
 
     set chan_a [expr {$ring_a_top + 1.0}]
     set chan_a_top [band_channel $chan_a {
