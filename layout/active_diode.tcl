@@ -916,6 +916,17 @@ proc fet_bottom {name type w l nf gate strips x ybot {width 0.26}} {
     return [expr {$x + $span}]
 }
 
+# row of transistors, bottoms aligned, 1 um apart; the first at x
+proc fet_bottom_row {type x ybot devices} {
+    set gap 0.0
+    foreach device $devices {
+        lassign $device name w l nf gate strips
+        set x [fet_bottom $name $type $w $l $nf $gate $strips [expr {$x + $gap}] $ybot]
+        set gap 1.0
+    }
+    return $x
+}
+
 # one vertical high-po segment, the lower head reached from the right
 proc segment {name length top bottom x ybot} {
     set height [expr {$length + 4.16}]
@@ -1063,20 +1074,22 @@ proc draw_cmp_n {} {
     set y 2.0
     set x $left
     # the gap keeps these gates under their spines, with the latch inverter moved right
-    set x [fet_bottom xpg_n nfet 1 0.5 1 pgood {pgood_n vss} [expr {$x + 7.3}] $y]
-    set x [fet_bottom xen1_na nfet 2 0.5 1 act {en_n en1_mid} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xen1_nb nfet 2 0.5 1 pgood {en1_mid vss} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xen2_n nfet 1 0.5 1 en_n {vss en} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xg1_n nfet 1 0.5 1 gn {vss gon_n} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xg2_n nfet 0.5 0.5 1 gon_n {offen vss} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xg3_n nfet 1 0.5 1 offen {vss offen_n} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xth_n nfet 2 0.5 1 qi {lim vss} [expr {$x + 1.0}] $y]
+    set x [fet_bottom_row nfet [expr {$x + 7.3}] $y [list \
+        [list xpg_n 1 0.5 1 pgood {pgood_n vss}] \
+        [list xen1_na 2 0.5 1 act {en_n en1_mid}] \
+        [list xen1_nb 2 0.5 1 pgood {en1_mid vss}] \
+        [list xen2_n 1 0.5 1 en_n {vss en}] \
+        [list xg1_n 1 0.5 1 gn {vss gon_n}] \
+        [list xg2_n 0.5 0.5 1 gon_n {offen vss}] \
+        [list xg3_n 1 0.5 1 offen {vss offen_n}] \
+        [list xth_n 2 0.5 1 qi {lim vss}]]]
     set x [fet_bottom xtk nfet 0.42 2 1 lim {vss qi} [expr {$x + 1.5}] $y]
-    set x [fet_bottom xtn_n nfet 3 0.5 1 lim {trip_n vss} [expr {$x + 1.5}] $y]
-    set x [fet_bottom xsa nfet 2 0.5 1 req {qb sa} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xsb nfet 2 0.5 1 en {sa sb} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xsc nfet 2 0.5 1 done_n {sb vss} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xq_n nfet 4 0.5 2 qb {q vss q} [expr {$x + 1.0}] $y]
+    set x [fet_bottom_row nfet [expr {$x + 1.5}] $y [list \
+        [list xtn_n 3 0.5 1 lim {trip_n vss}] \
+        [list xsa 2 0.5 1 req {qb sa}] \
+        [list xsb 2 0.5 1 en {sa sb}] \
+        [list xsc 2 0.5 1 done_n {sb vss}] \
+        [list xq_n 4 0.5 2 qb {q vss q}]]]
     set x [fet_bottom xqkn nfet 0.42 2 1 q {vss qb} [expr {$x + 1.5}] $y]
     set x [fet_bottom xup_n nfet 5 0.5 4 q {up_n vss up_n vss up_n} [expr {$x + 1.5}] $y 0.4]
     set x [fet_bottom xdz nfet 1 0.5 1 zc {done vss} [expr {$x + 1.5}] $y]
@@ -1126,24 +1139,25 @@ proc draw_cmp_n {} {
     set x $left
 
     # done flag, well release and hold loop mirror, then the latch under its spines
-    set x [fet_bottom xdq pfet 2 0.5 1 up_n {done vout} $x $y]
-    set x [fet_bottom xdi_p pfet 2 0.5 1 done {vout done_n} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xdk pfet 0.42 2 1 done_n {done vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xpg_p pfet 2 0.5 1 pgood {pgood_n vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xw1_pa pfet 4 0.5 1 en_n {vout w1_mid} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xw1_pb pfet 4 0.5 1 lim {w1_mid wt_pw} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xhb pfet 2 5 1 pb {vout hr} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xhm pfet 2 1 1 hm {hm vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xhn pfet 4 1 1 hm {vout hg} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xclr pfet 1 0.5 1 done {vout qi} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xth_p pfet 4 0.5 1 qi {lim vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xtn_p pfet 3 0.5 2 lim {vout trip_n vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xre pfet 2 0.5 1 en {qb vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xrt pfet 3 0.5 2 trip_n {qb vout qb} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xrz2 pfet 4 0.5 1 req {qb rz} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xrz1 pfet 4 0.5 1 offen_n {rz vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xqk pfet 0.42 2 1 q {vout qb} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xq_p pfet 4 0.5 4 qb {q vout q vout q} [expr {$x + 1.0}] $y]
+    set x [fet_bottom_row pfet $x $y [list \
+        [list xdq 2 0.5 1 up_n {done vout}] \
+        [list xdi_p 2 0.5 1 done {vout done_n}] \
+        [list xdk 0.42 2 1 done_n {done vout}] \
+        [list xpg_p 2 0.5 1 pgood {pgood_n vout}] \
+        [list xw1_pa 4 0.5 1 en_n {vout w1_mid}] \
+        [list xw1_pb 4 0.5 1 lim {w1_mid wt_pw}] \
+        [list xhb 2 5 1 pb {vout hr}] \
+        [list xhm 2 1 1 hm {hm vout}] \
+        [list xhn 4 1 1 hm {vout hg}] \
+        [list xclr 1 0.5 1 done {vout qi}] \
+        [list xth_p 4 0.5 1 qi {lim vout}] \
+        [list xtn_p 3 0.5 2 lim {vout trip_n vout}] \
+        [list xre 2 0.5 1 en {qb vout}] \
+        [list xrt 3 0.5 2 trip_n {qb vout qb}] \
+        [list xrz2 4 0.5 1 req {qb rz}] \
+        [list xrz1 4 0.5 1 offen_n {rz vout}] \
+        [list xqk 0.42 2 1 q {vout qb}] \
+        [list xq_p 4 0.5 4 qb {q vout q vout q}]]]
     lappend ends $x
     set ntap_line [expr {$row_top + 0.6}]
     set y [channel [expr {$row_top + 1.1}] {
@@ -1155,23 +1169,24 @@ proc draw_cmp_n {} {
     set row_top 0
     set y [expr {$y + 1.0}]
     set x $left
-    set x [fet_bottom xl1_a pfet 4 2 1 pb {vout d1} $x $y]
-    set x [fet_bottom xl2_a pfet 4 2 1 pb {vout cg} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xl2_b pfet 4 2 1 pb {cg vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xl1_b pfet 4 2 1 pb {d1 vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xpd pfet 4 2 1 pb {pb vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xr1_p pfet 4 0.5 1 d1 {req vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xo2 pfet 2 0.5 1 offen_n {o1 s1} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xo3 pfet 2 0.5 1 offen {vss o1} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xg1_p pfet 4 0.5 1 gn {vout gon_n} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xg2_p pfet 0.5 0.5 1 gon_n {offen vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xg3_p pfet 2 0.5 1 offen {vout offen_n} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xen1_pa pfet 2 0.5 1 act {vout en_n} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xen1_pb pfet 2 0.5 1 pgood {en_n vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xen2_p pfet 2 0.5 1 en_n {vout en} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xen3_p pfet 2 0.5 1 en_n {en_pw vout} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xom pfet 4 2 1 om {vout om} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xo1 pfet 4 2 2 om {o1 vout o1} [expr {$x + 1.0}] $y]
+    set x [fet_bottom_row pfet $x $y [list \
+        [list xl1_a 4 2 1 pb {vout d1}] \
+        [list xl2_a 4 2 1 pb {vout cg}] \
+        [list xl2_b 4 2 1 pb {cg vout}] \
+        [list xl1_b 4 2 1 pb {d1 vout}] \
+        [list xpd 4 2 1 pb {pb vout}] \
+        [list xr1_p 4 0.5 1 d1 {req vout}] \
+        [list xo2 2 0.5 1 offen_n {o1 s1}] \
+        [list xo3 2 0.5 1 offen {vss o1}] \
+        [list xg1_p 4 0.5 1 gn {vout gon_n}] \
+        [list xg2_p 0.5 0.5 1 gon_n {offen vout}] \
+        [list xg3_p 2 0.5 1 offen {vout offen_n}] \
+        [list xen1_pa 2 0.5 1 act {vout en_n}] \
+        [list xen1_pb 2 0.5 1 pgood {en_n vout}] \
+        [list xen2_p 2 0.5 1 en_n {vout en}] \
+        [list xen3_p 2 0.5 1 en_n {en_pw vout}] \
+        [list xom 4 2 1 om {vout om}] \
+        [list xo1 4 2 2 om {o1 vout o1}]]]
     lappend ends $x
     set pmos_ring_top [expr {$row_top + 1.5}]
     tap_stub vout 1.25 $pmos_ring_top
@@ -1187,24 +1202,26 @@ proc draw_cmp_n {} {
     set x $left
 
     # input pair, common centroid with dummies
-    set x [fet_bottom xm_dl nfet 2 0.5 1 pw {pw pw} $x $y]
-    set x [fet_bottom xm1_a nfet 2 0.5 1 cg {s1 d1} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xm2_a nfet 2 0.5 1 cg {s2 cg} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xm2_b nfet 2 0.5 1 cg {cg s2} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xm1_b nfet 2 0.5 1 cg {d1 s1} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xm_dr nfet 2 0.5 1 pw {pw pw} [expr {$x + 1.0}] $y]
+    set x [fet_bottom_row nfet $x $y [list \
+        [list xm_dl 2 0.5 1 pw {pw pw}] \
+        [list xm1_a 2 0.5 1 cg {s1 d1}] \
+        [list xm2_a 2 0.5 1 cg {s2 cg}] \
+        [list xm2_b 2 0.5 1 cg {cg s2}] \
+        [list xm1_b 2 0.5 1 cg {d1 s1}] \
+        [list xm_dr 2 0.5 1 pw {pw pw}]]]
 
     # holding loop
-    set x [fet_bottom xhd nfet 4 1 1 hr {hr vss} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xha nfet 4 1 1 hr {rd hm} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xhp nfet 8 1 1 hr {vss hg} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xhs nfet 1 0.5 1 done_n {hg hr} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xhr nfet 1 0.5 1 done_n {vss rd} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xhc nfet 2 0.5 1 hg {qi rd} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xw1_na nfet 1 0.5 1 en_n {pw wt_pw} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xw1_nb nfet 1 0.5 1 lim {wt_pw pw} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xtie nfet 2 0.5 1 en_n {s0 vss} [expr {$x + 1.0}] $y]
-    set x [fet_bottom xen3_n nfet 1 0.5 1 en_n {pw en_pw} [expr {$x + 1.0}] $y]
+    set x [fet_bottom_row nfet [expr {$x + 1.0}] $y [list \
+        [list xhd 4 1 1 hr {hr vss}] \
+        [list xha 4 1 1 hr {rd hm}] \
+        [list xhp 8 1 1 hr {vss hg}] \
+        [list xhs 1 0.5 1 done_n {hg hr}] \
+        [list xhr 1 0.5 1 done_n {vss rd}] \
+        [list xhc 2 0.5 1 hg {qi rd}] \
+        [list xw1_na 1 0.5 1 en_n {pw wt_pw}] \
+        [list xw1_nb 1 0.5 1 lim {wt_pw pw}] \
+        [list xtie 2 0.5 1 en_n {s0 vss}] \
+        [list xen3_n 1 0.5 1 en_n {pw en_pw}]]]
 
     # pull-down of the driver's pull-down gate
     set x [fet_bottom xdn3 nfet 10 0.5 2 q {pw dn pw} [expr {$x + 1.0}] $y 0.4]
