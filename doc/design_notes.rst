@@ -226,4 +226,9 @@ With the drawn comparators extracted, rows met on the schematic were missed at t
 
 The comparators were re-centred for their wiring. In both, the stages of the decision path that now drive mostly wiring were widened (the snap inverter xth, the latch reset xrt and the latch inverter xq, and in cmp_p the first driver inverter xdn1), the latch and integrator devices were moved closer together, and the integrator was re-timed with its wiring counted: in cmp_p xci went from 44 to 30 um with xrq from 8.7 to 16 kohm, in cmp_n xci from 41.2 to 33 um with xrq from 9.2 to 10 kohm. In cmp_n a probe also showed the holding loop's gate node hg knocked from 0.8 to 0.34 V at turn-on and 4 ns late to recover through its 28 fF of wiring, so that about 1 nC of switch charge went uncounted; its mirror (xhn, xhp) now runs twice the current. In the runs made while re-centring (charge-bound bench, extracted cells) the P side then held 2.57 to 2.73 nC at tt, 2.52 to 2.56 nC at ss_cold and 2.60 to 2.86 nC at ff_hot, and the N side 2.56 to 2.78 nC at tt and 2.71 to 2.77 nC at ff_hot but 3.03 to 3.16 nC at ss_cold, where the slow part is qi reaching the threshold of xth. The turn-on path (d1 at 26 to 28 fF charged by the 10 uA load, then req_n and req) is not yet changed, and with it the conversion ratio and the lock updates (13 and 12 at tt on the two sides in those runs) stay as the probe found them.
 
-A second probe of the vcr run at tt (extracted cells, request nodes saved) located the late turn-on. In cmp_p, d1 sits at 0 V until AC comes within about 0.2 V of VOUT, and the request inverter xr1 (wn=0.5, wp=4) tripped near the top of the supply, so d1 needed 0.3 to 0.4 V of input overdrive and crossed mid-supply 8 ns after AC crossed VOUT, against 5 ns on the schematic; its 0.5 um pull-down then took 2 ns more to discharge the 38 fF on req_n, against 0.4 ns. In cmp_n, d1 crossed mid-supply 7 ns after the crossing against 3 to 4 ns, and the 1 um pull-up of its request inverter took 2 to 3 ns more on req. Three attempts, each run with the vcr and update-gain benches at tt on the extracted cells: (1) the front-end load current doubled in both comparators (load pairs from l=2 to l=1): vcr 1.578 and 16 and 14 lock updates, since the input device must then overcome a larger load before d1 rises; (2) the same with the P-side request inverter twice as wide: vcr 1.576; (3) the request inverters re-ratioed so that each trips on the side d1 starts from and drives its wired output hard, cmp_p xr1 wn=4 wp=4 and cmp_n xr1 wn=2 wp=4: vcr 1.610, 1.617 and 1.609 at tt, ss_cold and ff_hot, met. The turn-off side of the same inverters is slower now, which the offset loop absorbs: lock updates 13, 8 and 11 (P) and 11, 7 and 12 (N), so lock_updates still misses at tt and ff_hot, and the earlier request raised the P update gain at tt from 0.380 to 0.566 (update-gain bench, same cells). The third is drawn; the load pairs keep l=2.
+Turn-on path of the drawn comparators
+-------------------------------------
+
+A probe of the vcr run at tt (extracted cells, request nodes saved) located the late turn-on. In cmp_p, d1 sits at 0 V until AC comes within about 0.2 V of VOUT, and the request inverter xr1 (wn=0.5, wp=4) trips near the top of the supply, so d1 needed 0.3 to 0.4 V of input overdrive and crossed mid-supply 8 ns after AC crossed VOUT, against 5 ns on the schematic; its 0.5 um pull-down then took 2 ns more to discharge the 38 fF on req_n, against 0.4 ns. In cmp_n, d1 crossed mid-supply 7 ns after the crossing against 3 to 4 ns, and the 1 um pull-up of its request inverter took 2 to 3 ns more on req.
+
+Three attempts, each run with the vcr and update-gain benches at tt on the extracted cells: (1) the front-end load current doubled in both comparators (load pairs from l=2 to l=1): vcr 1.578 and 16 and 14 lock updates, since the input device must then overcome a larger load before d1 rises; (2) the same with the P-side request inverter twice as wide: vcr 1.576; (3) the request inverters re-ratioed to trip near mid-supply and drive their wired outputs hard, cmp_p xr1 wn=4 wp=4 and cmp_n xr1 wn=2 wp=4 (cmp_p alone at wn=2 gave 1.591): vcr 1.610, 1.617 and 1.609 at tt, ss_cold and ff_hot, met, with 13, 8 and 11 (P) and 11, 7 and 12 (N) lock updates and the P update gain at tt up from 0.380 to 0.566. The clean-clone run of that circuit (ec0df91) then gave a quiescent current of 403 uA against 300 (221.5 uA before): an idle comparator has its input tied to VOUT, so d1 rests at the balance of the front-end, which is now the inverter's trip point, and each request inverter draws its crowbar current. The skewed inverters were kept, and the quiescent current and the conversion ratio cannot both be met by sizing alone. The next step is a request inverter that is held off while its comparator is idle (a series device on en, or d1 pulled to its rest rail while the input is tied), which the layout has to make room for.

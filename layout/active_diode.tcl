@@ -745,7 +745,7 @@ proc draw_cmp_p {} {
     set x [expr {$x + 4.5 + 2.0}]
 
     # request inverter pull-down
-    set x [fet_top xr1n nfet 4 0.5 1 d1 {req_n vss} $x $ytop_c]
+    set x [fet_top xr1n nfet 0.5 0.5 1 d1 {req_n vss} $x $ytop_c]
 
     # load pair, two rows of interleaved fingers, the lower row shifted by half a pitch
     set x_l [expr {$x + 0.6}]
@@ -1108,7 +1108,7 @@ proc draw_cmp_n {} {
     set x [segment xrs2_a 7.5 s2 rs2_mid [expr {$x + 1.15}] $y]
     set x [segment xrs2_b 7.5 rs2_mid vss [expr {$x + 1.15}] $y]
     set x [segment xrs1_b 7.5 rs1_mid s0 [expr {$x + 1.15}] $y]
-    set x [fet_bottom xr1_n nfet 2 0.5 1 d1 {req vss} [expr {$x + 2.0}] $y]
+    set x [fet_bottom xr1_n nfet 4 0.5 1 d1 {req vss} [expr {$x + 2.0}] $y]
 
     # bias and integrator
     set x [segment xrq 10 qc qi [expr {$x + 1.5}] $y]
@@ -1175,7 +1175,7 @@ proc draw_cmp_n {} {
         [list xl2_b 4 2 1 pb {cg vout}] \
         [list xl1_b 4 2 1 pb {d1 vout}] \
         [list xpd 4 2 1 pb {pb vout}] \
-        [list xr1_p 4 0.5 1 d1 {req vout}] \
+        [list xr1_p 1 0.5 1 d1 {req vout}] \
         [list xo2 2 0.5 1 offen_n {o1 s1}] \
         [list xo3 2 0.5 1 offen {vss o1}] \
         [list xg1_p 4 0.5 1 gn {vout gon_n}] \

@@ -30,7 +30,7 @@ xo2 s1 offen_n o1 vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 xo3 vss offen o1 vout sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xo2
 
 * request
-xr1 d1 req vout vss gate_inv wn=2 wp=4  $ trips near mid-supply, so a falling d1 requests early, and pulls up req's wiring
+xr1 d1 req vout vss gate_inv wn=4 wp=1  $ trips low, so d1 swings less
 
 * switch sensed on, and the delayed offset enable that blanks the turn-on
 xg1 gn gon_n vout vss gate_inv wn=1 wp=4

@@ -25,7 +25,7 @@ xo2 s1 offen o1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xo3 vout offen_n o1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xo2
 
 * request
-xr1 d1 req_n vout vss gate_inv wn=4 wp=4  $ trips below mid-supply, so a rising d1 requests early, and pulls down req_n's 38 fF of wiring
+xr1 d1 req_n vout vss gate_inv wn=0.5 wp=4  $ trips high, so d1 swings less
 xr2 req_n req vout vss gate_inv
 
 * switch sensed on, and the delayed offset enable that blanks the turn-on
