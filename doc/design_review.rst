@@ -63,7 +63,7 @@ Plan review
      - Medium
      - The figure counts the first comparator-ended conduction after the skip, at 2.3 V and 10 mA.
      - A recorded run with VEA held at its reset value must give more than 10%; later a planted fault.
-     - Recorded (make record-vea-held, tt, schematic, an earlier revision that held the stack 16 us before the link): with VEA held at its zero-offset end the figure is 33.6%, from the worst of the last five P conductions before the skip (the first comparator-ended conductions after it return 27.6% on P and 20.6% on N). The planted fault of the offset loop is hold_cap_by_side (review of the first circuit, E3), and the sign-off run catches it.
+     - Recorded (make record-vea-held, tt, schematic, an earlier revision that held the stack 16 us before the link): with VEA held at its zero-offset end the figure is 33.6%, from the worst of the last five P conductions before the skip (the first comparator-ended conductions after it return 27.6% on P and 20.6% on N). The planted fault of the offset loop is hold_cap_by_side (review of the first circuit, E3): the sign-off run on the schematic caught it (lock_updates_p failed under it), but with the drawn comparators that row already misses at tt and ff_hot, so the faults check cannot judge it and the fault stays listed as open.
    * - D9
      - The sampled error is smaller than the gate feedthrough when sampled after turn-off.
      - Medium
@@ -145,7 +145,7 @@ The first transistor-level circuit was read netlist by netlist, its reverse and 
      - The update window stays open for 100 to 140 ns from an amplifier output at a rail, so the update is a slew-limited dump, and the sample switch injects about 18 mV.
      - A fixed update pulse of about 20 ns, the amplifier output parked on a unity-gain copy of VEA between updates, a half-size dummy on the sample switch and an identical transfer from a held copy of the rail into the other input.
      - Project rows update_gain_p and update_gain_n (0.3 to 0.5) and lock_updates_p and lock_updates_n (at most 10 updates) at every corner; the offset_loop and reverse rows; VEA spread and trend printed by the reverse bench.
-     - Partly: lock_updates_p 10, 7 and 10 and lock_updates_n 8, 5 and 9 updates at tt, ss_cold and ff_hot, met; update gain P 0.467, 0.870 and 0.327, N 0.430, 0.916 and 0.290, so update_gain_p misses at ss_cold and update_gain_n at ss_cold and ff_hot, listed with three recorded attempts (sign-off run). Every gain is below 2, where the sampled loop is stable.
+     - Partly: lock_updates_p 10, 7 and 10 and lock_updates_n 8, 5 and 9 updates at tt, ss_cold and ff_hot, met; update gain P 0.467, 0.870 and 0.327, N 0.430, 0.916 and 0.290, so update_gain_p misses at ss_cold and update_gain_n at ss_cold and ff_hot, listed with three recorded attempts (sign-off run). Every gain is below 2, where the sampled loop is stable. With the drawn comparators extracted (clean-clone run of 3e286c6): lock_updates_p 16, 8 and 12 and lock_updates_n 12, 10 and 8, update gain P 0.380, 0.670 and 0.317 and N 0.341, 1.648 and 0.384, so the lock counts miss at tt (both sides) and ff_hot (P); the three attempts on the turn-on path are in Design notes, turn-on path of the drawn comparators.
    * - E4
      - The reverse figure read VEA where the die ground rings, gave no value on a locked loop, and could pass a frozen loop; the run-up was 27 cycles.
      - The figure is the larger of the first comparator-ended conduction after the skip and the worst of the last five before it, VEA is read 2 ns before turn-on against its own rail, the lock check is a ten-update trend under 10 mV, and the run-up starts VEA at the middle of its range.

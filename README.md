@@ -53,11 +53,11 @@ The figures below come from the clean-clone run of `.ci/run` on the previous com
 | ripple_die (stretch, project row), 3.0 V, 10 mA, full band | at most 60 mV | 707 at the die, 264 at the pin (schematic) |  |  | unmet, printed |
 | model_ripple, logic and flow rows |  |  |  |  | not built |
 
-The planted layout fault (centroid_drain, one finger of the comparator's input pair drawn to the wrong net) makes LVS of cmp_p fail, as its entry asks (faults check passed in the active-diode configuration). The planted circuit fault (hold_cap_by_side) aims at lock_updates_p, which the drawn comparators now meet only at ss_cold. Open items, with their measured values, recorded attempts and reasons, are listed in `signoff/pending`, which `.ci/run` prints. The ripple at 10 mA over the link range was recorded by `make sweep-ripple` on an earlier schematic revision in Ripple over the link amplitude. Records in doc/records/ come from schematic runs of earlier revisions, as each file's first line says: the bandgap over 300 mismatch samples at tt (`make record-bandgap-mismatch`: VREF sigma 0.455% of its mean, REF_OK high in every sample), the passive level and PGOOD levels at ss -40 C (`make record-passive-level`: 2.355 V at 10 mA, 3.150 V at 1 mA, PGOOD at 2.199 and 2.005 V, controller working from 1.7 V) and each block's shortest bench at four crossings (`make record-crossings`). `make record-full-load` gave 21.93 us at tt and 19.5 us at ff_hot for the start at 10 mA; its drop-out runs were stopped unfinished. The design review of the plan and of the first circuit, with their status, is in Design review, and the failures met while designing in Design notes; all three are in doc/.
+The planted layout fault (centroid_drain, one finger of the comparator's input pair drawn to the wrong net) makes LVS of cmp_p fail, as its entry asks (faults check passed in the active-diode configuration). The planted circuit fault (hold_cap_by_side) aims at lock_updates_p, which the drawn comparators meet only at ss_cold, so the faults check cannot judge it and it is listed in `signoff/pending`; on the schematic it made that row fail. A re-ratioed request inverter met the conversion ratio (1.610, 1.617 and 1.609) but raised the quiescent current to 403 uA, so it was not kept (Design notes, turn-on path of the drawn comparators). Open items, with their measured values, recorded attempts and reasons, are listed in `signoff/pending`, which `.ci/run` prints. The ripple at 10 mA over the link range was recorded by `make sweep-ripple` on an earlier schematic revision in Ripple over the link amplitude. Records in doc/records/ come from schematic runs of earlier revisions, as each file's first line says: the bandgap over 300 mismatch samples at tt (`make record-bandgap-mismatch`: VREF sigma 0.455% of its mean, REF_OK high in every sample), the passive level and PGOOD levels at ss -40 C (`make record-passive-level`: 2.355 V at 10 mA, 3.150 V at 1 mA, PGOOD at 2.199 and 2.005 V, controller working from 1.7 V) and each block's shortest bench at four crossings (`make record-crossings`). `make record-full-load` gave 21.93 us at tt and 19.5 us at ff_hot for the start at 10 mA; its drop-out runs were stopped unfinished. The design review of the plan and of the first circuit, with their status, is in Design review, and the failures met while designing in Design notes; all three are in doc/.
 
 ### Simulation time
 
-The last schematic clean-clone run of `.ci/run` took 5872 s (98 minutes) on 8 cores, with 257 ngspice runs reporting 40878 s of elapsed time (681 minutes, the 40 runs of the reverse row 16018 s). The clean-clone run of the previous commit, the first with the active diodes extracted, had not finished after 105 minutes: its regulated runs took 560 to 1094 s each against about 376 s, partly because the active-diode configuration's three efficiency runs on Magic's unjoined netlists (1611 to 1655 s each) shared the cores with it, and its reverse runs 390 to 530 s each. This commit joins the fingers in that configuration too. The run stays far over the 30 minute aim and the 240 CPU minute budget, which is listed in `signoff/pending`.
+The last schematic clean-clone run of `.ci/run` took 5872 s (98 minutes) on 8 cores, with 257 ngspice runs reporting 40878 s of elapsed time (681 minutes, the 40 runs of the reverse row 16018 s). With the active diodes extracted and their fingers joined in both configurations, the clean-clone run of `.ci/run` on 6ee2a19 took 6324 s on 8 cores with 816 minutes of simulation in the whole-circuit configuration (reverse 293, regulation 144, startup 123 and pce 49 minutes), and the one on ec0df91 5850 s with 753 minutes; the circuit of this commit is that of 6ee2a19. The run stays far over the 30 minute aim and the 240 CPU minute budget, which is listed in `signoff/pending`.
 
 ## Layout
 
