@@ -231,4 +231,4 @@ Turn-on path of the drawn comparators
 
 A probe of the vcr run at tt (extracted cells, request nodes saved) located the late turn-on. In cmp_p, d1 sits at 0 V until AC comes within about 0.2 V of VOUT, and the request inverter xr1 (wn=0.5, wp=4) trips near the top of the supply, so d1 needed 0.3 to 0.4 V of input overdrive and crossed mid-supply 8 ns after AC crossed VOUT, against 5 ns on the schematic; its 0.5 um pull-down then took 2 ns more to discharge the 38 fF on req_n, against 0.4 ns. In cmp_n, d1 crossed mid-supply 7 ns after the crossing against 3 to 4 ns, and the 1 um pull-up of its request inverter took 2 to 3 ns more on req.
 
-Three attempts, each run with the vcr and update-gain benches at tt on the extracted cells: (1) the front-end load current doubled in both comparators (load pairs from l=2 to l=1): vcr 1.578 and 16 and 14 lock updates, since the input device must then overcome a larger load before d1 rises; (2) the same with the P-side request inverter twice as wide: vcr 1.576; (3) the request inverters re-ratioed to trip near mid-supply and drive their wired outputs hard, cmp_p xr1 wn=4 wp=4 and cmp_n xr1 wn=2 wp=4 (cmp_p alone at wn=2 gave 1.591): vcr 1.610, 1.617 and 1.609 at tt, ss_cold and ff_hot, met, with 13, 8 and 11 (P) and 11, 7 and 12 (N) lock updates and the P update gain at tt up from 0.380 to 0.566. The clean-clone run of that circuit (ec0df91) then gave a quiescent current of 403 uA against 300 (221.5 uA before): an idle comparator has its input tied to VOUT, so d1 rests at the balance of the front-end, which is now the inverter's trip point, and each request inverter draws its crowbar current. The skewed inverters were kept, and the quiescent current and the conversion ratio cannot both be met by sizing alone. The next step is a request inverter that is held off while its comparator is idle (a series device on en, or d1 pulled to its rest rail while the input is tied), which the layout has to make room for.
+Three attempts, each run with the vcr and update-gain benches on the extracted cells, at tt unless named: (1) the front-end load current doubled in both comparators (load pairs from l=2 to l=1): vcr 1.578 and 16 and 14 lock updates, since the input device must then overcome a larger load before d1 rises; (2) the same with the P-side request inverter twice as wide: vcr 1.576; (3) the request inverters re-ratioed to trip near mid-supply and drive their wired outputs hard, cmp_p xr1 wn=4 wp=4 and cmp_n xr1 wn=2 wp=4 (cmp_p alone at wn=2 gave 1.591): vcr 1.610, 1.617 and 1.609 at tt, ss_cold and ff_hot, met, with 13, 8 and 11 (P) and 11, 7 and 12 (N) lock updates and the P update gain at tt up from 0.380 to 0.566. The clean-clone run of that circuit (ec0df91) then gave a quiescent current of 403 uA against 300 (221.5 uA before): an idle comparator has its input tied to VOUT, so d1 rests at the balance of the front-end, 1.47 V in cmp_p and 1.40 V above VSS in cmp_n (iq bench, tt, a run with the request nodes saved, the same with both sizings), which the re-ratioed inverters take as a request: req_n rested at 0.31 V against 3.16 V and the N-side req at 2.76 V against 0.08 V, each inverter near its trip point and drawing current through both devices. The skewed sizes were put back; with the sizings tried, the quiescent current and the conversion ratio were not met together. The next step is a request inverter that is held off while its comparator is idle (a series device on en, or d1 pulled to its rest rail while the input is tied), which the layout has to make room for.
