@@ -19,7 +19,7 @@ While PGOOD is low the comparators release the gates and the passive network in 
 Start-up and protection
 -----------------------
 
-From a discharged output the circuit starts as a passive doubler. When VOUT passes the rising PGOOD level the active diodes take over at the next zero crossings, and the skip loop regulates against pre_skip, a reference-free level of about 3.45 V, until the bandgap raises REF_OK; from then on the skip comparator and VREF hold 3.3 V. A link drop-out that takes VOUT below the falling PGOOD level returns the circuit to passive mode, and the same hand-over follows. The levels are ordered so that the hand-over also works at 10 mA, and no load condition applies while PGOOD is low.
+From a discharged output the circuit starts as a passive doubler. When VOUT passes the rising PGOOD level the active diodes take over at the next zero crossings, and the skip loop regulates against pre_skip, a reference-free level of about 3.45 V, until the bandgap raises REF_OK; from then on the skip comparator and VREF hold 3.3 V. A link drop-out that takes VOUT below the falling PGOOD level returns the circuit to passive mode, and the same hand-over follows. The levels are ordered so that the hand-over works at 10 mA at tt, ss -40 C and ff 125 C. At fast NMOS with slow PMOS (fs) and 125 C, PGOOD rises above the passive level at 10 mA, so a start with 10 mA drawn stays in passive mode. The load must therefore stay at 1 mA or less until PGOOD rises, after a start and after a drop-out alike, which a sensor held in reset by PGOOD does.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ Pins
      - Description
    * - AC
      - inout
-     - -1.4 to 4.7 V
+     - VMID plus and minus the link amplitude, with ringing on top (above 4.7 V on the 3.0 V link)
      - Coil hot end, rectifier input
    * - VMID
      - inout
@@ -116,7 +116,7 @@ Pins
 Conditions
 ----------
 
-Every figure below was measured on the link, coil, capacitor and package netlist of ``bench/link.inc``: a 6.78 MHz Thevenin source behind 5 ohm, a 1 uH, 551 pF, Q = 30 coil, a 47 nF output stack (two 94 nF capacitors with 10 mohm and 0.5 nH), and 1 nH with 50 mohm in series with every pin. EN and REG_EN are driven through 10 kohm. Regulated runs hold the stack at 3.3 V with a test fixture, start from the operating point of that held state (bias, bandgap and offset holds settled, REF_OK high), keep PGOOD low for the first 2 us so that every block leaves its reset state as after a start-up, start the link at 2.5 us and measure from 6 us after the start. Ripple is the peak-to-peak value seen through a 20 MHz first-order bandwidth limit at the capacitor pin, as a ripple measurement on a board would be made. The full-band supply at the pin and at the die, dominated by ringing of the package and capacitor inductance near 1 GHz, comes from a separate run whose time step resolves the ringing (``ringing`` bench); the other switching benches let the time step pass over it.
+Every figure below was measured on the link, coil, capacitor and package netlist of ``bench/link.inc``: a 6.78 MHz Thevenin source behind 5 ohm, a 1 uH, 551 pF, Q = 30 coil, a 47 nF output stack (two 94 nF capacitors with 10 mohm and 0.5 nH), and 1 nH with 50 mohm in series with every pin. EN and REG_EN are driven through 10 kohm. The load connects at the VOUT capacitor pin and returns to board ground, as a resistor of 3.3 V over the load current (330 ohm at 10 mA), or as a constant current in the loop-off conversion-ratio and offset-loop runs. With the load on the die side of the package the ripple at 10 mA is higher, and on the 2.3 V link at tt it rose to the 60 mV limit and above it. Regulated runs hold the stack at 3.3 V with a test fixture, start from the operating point of that held state (bias, bandgap and offset holds settled, REF_OK high), keep PGOOD low for the first 2 us so that every block leaves its reset state as after a start-up, start the link at 2.5 us and measure from 6 us after the start. Ripple is the peak-to-peak value seen through a 20 MHz first-order bandwidth limit at the capacitor pin, as a ripple measurement on a board would be made. The full-band supply at the pin and at the die, dominated by ringing of the package and capacitor inductance near 1 GHz, comes from a separate run whose time step resolves the ringing (``ringing`` bench); the other switching benches let the time step pass over it.
 
 The reverse-charge figure is, on each switch, the larger of the reverse share of the first comparator-ended conduction after a 2 us EN low pulse and the worst of the last five comparator-ended conductions before it, on a 2.3 V link at 10 mA after a regulated run-up of 6 us from VEA at the middle of its range. Each held offset is read 2 ns before each turn-on against the die rail that its hold capacitor returns to (VOUT - VEA_P, VEA_N - VSS), and the run gets a value only when the least-squares trend of the last ten readings before the pulse, times ten, is under 10 mV on both sides.
 
@@ -267,11 +267,12 @@ Known limitations
 
 The items below are open and listed in ``signoff/pending``.
 
-- At 10 mA on links from 2.5 to 3.0 V the ripple is 59 to 80 mV over the corners against 60 mV, above it in eight of the nine runs (sign-off run), because every conduction ends at the charge bound and steps the output by about 27 mV. The peak-to-peak figure at full load depends on where two conductions fall close together, and moved from 56 to 80 mV with the simulator's time step alone (solver-step study in Design notes, regulation bench, tt, 3.0 V).
+- At 10 mA the ripple exceeds 60 mV on links above 2.3 V (Ripple over the link amplitude). On links from 2.5 to 3.0 V it was 59 to 80 mV over the corners on the schematic, above 60 mV in eight of the nine runs (sign-off run before the active diodes were drawn), and it is above 60 mV in all nine with the drawn active diodes (Results), because every conduction ends at the charge bound and steps the output by about 27 mV. The peak-to-peak figure at full load depends on where two conductions fall close together, and moved from 56 to 80 mV with the simulator's time step alone (solver-step study in Design notes, regulation bench, tt, 3.0 V).
 - The reverse-charge row has no value: most runs have too few comparator-ended conductions or an unsettled offset before the skip, and at the release of a skip the P switch can conduct about 0.9 nC backwards for 3.5 ns.
 - The update gain of the offset loops spreads over the corners beyond 0.3 to 0.5; the loops are stable and lock within 10 updates.
 - The die supply still rings after each switch edge, 707 mV peak-to-peak at the die and 264 mV at the capacitor pin on the 3.0 V link at 10 mA (ringing bench, tt), with the damped decoupling in place.
 - The bias cell's start-up pull-up injects into the core, so the bias current follows VOUT (E9); a rebuilt cell did not start from a held supply.
 - At the crossing of slow devices with low resistors PGOOD rises at 2.34 V, close to the passive level at 10 mA.
+- At fast NMOS with slow PMOS (fs) and 125 C PGOOD rises above the passive level at 10 mA, and a start with 10 mA drawn stays in passive mode, so the load must stay at 1 mA or less until PGOOD rises (Start-up and protection).
 - With the drawn comparators the request path is slower than on the schematic, so each conduction starts late: the loop-off conversion ratio is 1.557 to 1.572 against 1.6, and the offset loops need more updates to lock (Design notes, comparator delays after extraction).
 - The real-number model, the logic's own bench and the stock-flow run of skip_ctrl are not built.
