@@ -116,7 +116,7 @@ Pins
 Conditions
 ----------
 
-Every figure below was measured on the link, coil, capacitor and package netlist of ``bench/link.inc``: a 6.78 MHz Thevenin source behind 5 ohm, a 1 uH, 551 pF, Q = 30 coil, a 47 nF output stack (two 94 nF capacitors with 10 mohm and 0.5 nH), and 1 nH with 50 mohm in series with every pin. EN and REG_EN are driven through 10 kohm. The load connects at the VOUT capacitor pin and returns to board ground, as a resistor of 3.3 V over the load current (330 ohm at 10 mA), or as a constant current in the loop-off conversion-ratio and offset-loop runs. With the load on the die side of the package the ripple at 10 mA is higher, and on the 2.3 V link at tt it rose to the 60 mV limit and above it. Regulated runs hold the stack at 3.3 V with a test fixture, start from the operating point of that held state (bias, bandgap and offset holds settled, REF_OK high), keep PGOOD low for the first 2 us so that every block leaves its reset state as after a start-up, start the link at 2.5 us and measure from 6 us after the start. Ripple is the peak-to-peak value seen through a 20 MHz first-order bandwidth limit at the capacitor pin, as a ripple measurement on a board would be made. The full-band supply at the pin and at the die, dominated by ringing of the package and capacitor inductance near 1 GHz, comes from a separate run whose time step resolves the ringing (``ringing`` bench); the other switching benches let the time step pass over it.
+Every figure below was measured on the link, coil, capacitor and package netlist of ``bench/link.inc``: a 6.78 MHz Thevenin source behind 5 ohm, a 1 uH, 551 pF, Q = 30 coil, a 47 nF output stack (two 94 nF capacitors with 10 mohm and 0.5 nH), and 1 nH with 50 mohm in series with every pin. EN and REG_EN are driven through 10 kohm. The load connects at the VOUT capacitor pin and returns to board ground, as a resistor of 3.3 V over the load current (330 ohm at 10 mA), or as a constant current in the loop-off conversion-ratio and offset-loop runs. With the load on the die side of the package the ripple at 10 mA is higher, and on the 2.3 V link at tt it rose to the 60 mV limit and above it (regulation bench with the same resistor moved to die VOUT and VSS, single runs). Regulated runs hold the stack at 3.3 V with a test fixture, start from the operating point of that held state (bias, bandgap and offset holds settled, REF_OK high), keep PGOOD low for the first 2 us so that every block leaves its reset state as after a start-up, start the link at 2.5 us and measure from 6 us after the start. Ripple is the peak-to-peak value seen through a 20 MHz first-order bandwidth limit at the capacitor pin, as a ripple measurement on a board would be made. The full-band supply at the pin and at the die, dominated by ringing of the package and capacitor inductance near 1 GHz, comes from a separate run whose time step resolves the ringing (``ringing`` bench); the other switching benches let the time step pass over it.
 
 The reverse-charge figure is, on each switch, the larger of the reverse share of the first comparator-ended conduction after a 2 us EN low pulse and the worst of the last five comparator-ended conductions before it, on a 2.3 V link at 10 mA after a regulated run-up of 6 us from VEA at the middle of its range. Each held offset is read 2 ns before each turn-on against the die rail that its hold capacitor returns to (VOUT - VEA_P, VEA_N - VSS), and the run gets a value only when the least-squares trend of the last ten readings before the pulse, times ten, is under 10 mV on both sides.
 
