@@ -19,7 +19,7 @@ While PGOOD is low the comparators release the gates and the passive network in 
 Start-up and protection
 -----------------------
 
-From a discharged output the circuit starts as a passive doubler. When VOUT passes the rising PGOOD level the active diodes take over at the next zero crossings, and the skip loop regulates against pre_skip, a reference-free level of about 3.45 V, until the bandgap raises REF_OK; from then on the skip comparator and VREF hold 3.3 V. A link drop-out that takes VOUT below the falling PGOOD level returns the circuit to passive mode, and the same hand-over follows. The levels are ordered so that the hand-over works at 10 mA at tt, ss -40 C and ff 125 C. At fast NMOS with slow PMOS (fs) and 125 C, PGOOD rises above the passive level at 10 mA, so a start with 10 mA drawn stays in passive mode. The load must therefore stay at 1 mA or less until PGOOD rises, after a start and after a drop-out alike, which a sensor held in reset by PGOOD does.
+From a discharged output the circuit starts as a passive doubler. When VOUT passes the rising PGOOD level the active diodes take over at the next zero crossings, and the skip loop regulates against pre_skip, a reference-free level of about 3.45 V, until the bandgap raises REF_OK; from then on the skip comparator and VREF hold 3.3 V. A link drop-out that takes VOUT below the falling PGOOD level returns the circuit to passive mode, and the same hand-over follows. The levels are ordered so that the hand-over works at 10 mA at tt, ss -40 C and ff 125 C (the levels in the table below, and starts from 0 V at 10 mA in the sign-off run at ss -40 C and in ``make record-full-load`` at tt and ff 125 C). At fast NMOS with slow PMOS (fs) and 125 C, PGOOD rises above the passive level at 10 mA, so a start with 10 mA drawn stays in passive mode (single runs of the start-up block bench and of the startup bench at 330 ohm, not recorded by a make target). The load must therefore stay at 1 mA or less until PGOOD rises, after a start and after a drop-out alike, which a sensor held in reset by PGOOD does.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ Pins
      - Description
    * - AC
      - inout
-     - VMID plus and minus the link amplitude, with ringing on top (above 4.7 V on the 3.0 V link)
+     - VMID plus and minus the link amplitude, with ringing on top (above 4.7 V on the 3.0 V link in single regulation-bench runs at 10 mA)
      - Coil hot end, rectifier input
    * - VMID
      - inout
@@ -273,6 +273,6 @@ The items below are open and listed in ``signoff/pending``.
 - The die supply still rings after each switch edge, 707 mV peak-to-peak at the die and 264 mV at the capacitor pin on the 3.0 V link at 10 mA (ringing bench, tt), with the damped decoupling in place.
 - The bias cell's start-up pull-up injects into the core, so the bias current follows VOUT (E9); a rebuilt cell did not start from a held supply.
 - At the crossing of slow devices with low resistors PGOOD rises at 2.34 V, close to the passive level at 10 mA.
-- At fast NMOS with slow PMOS (fs) and 125 C PGOOD rises above the passive level at 10 mA, and a start with 10 mA drawn stays in passive mode, so the load must stay at 1 mA or less until PGOOD rises (Start-up and protection).
+- At fast NMOS with slow PMOS (fs) and 125 C a start with 10 mA drawn stays in passive mode, so the load must stay at 1 mA or less until PGOOD rises (Start-up and protection).
 - With the drawn comparators the request path is slower than on the schematic, so each conduction starts late: the loop-off conversion ratio is 1.557 to 1.572 against 1.6, and the offset loops need more updates to lock (Design notes, comparator delays after extraction).
 - The real-number model, the logic's own bench and the stock-flow run of skip_ctrl are not built.

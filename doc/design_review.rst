@@ -200,7 +200,7 @@ The first transistor-level circuit was read netlist by netlist, its reverse and 
      - The level order cannot be met at full load with a controller that needs 2.2 V.
      - The controller works from 1.8 V at ss -40 C, PGOOD at 2.0 and 2.2 V.
      - As E7.
-     - Met at the main corners: PGOOD at 2.18 to 2.21 V rising and 1.99 to 2.01 V falling (start-up block bench), under a passive level of 2.36 to 2.40 V at 10 mA (passive_level bench), with the controller working from 1.6 to 1.7 V, so at those corners no load condition applies while PGOOD is low. At fs 125 C PGOOD rises above the passive level at 10 mA and a start with 10 mA drawn stays in passive mode, so the load must stay at 1 mA or less until PGOOD rises (Skodoubler datasheet, Start-up and protection), listed (crossings). At the crossing ss_rc_low PGOOD rises at 2.34 V, listed (crossings).
+     - Met at the main corners: PGOOD at 2.18 to 2.21 V rising and 1.99 to 2.01 V falling (start-up block bench), under a passive level of 2.36 to 2.40 V at 10 mA (passive_level bench), with the controller working from 1.6 to 1.7 V, so at those corners no load condition applies while PGOOD is low. At fs 125 C a start with 10 mA drawn stays in passive mode, so the load is held at 1 mA until PGOOD rises (Skodoubler datasheet, Start-up and protection), listed (crossings). At the crossing ss_rc_low PGOOD rises at 2.34 V, listed (crossings).
    * - F2
      - A late REF_OK lets the output overshoot, and the start-up row fails at ss -40 C.
      - A reference-free regulation level of about 3.45 V until REF_OK, or REF_OK before VOUT reaches 3.3 V.
